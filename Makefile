@@ -13,7 +13,7 @@ all: cells rtl
 
 # Python packages the lane script and the tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 
 # netlist leaf cells
 cells: $(NETLISTS)
