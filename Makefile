@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all deps cells rtl lane test signoff clean
+.PHONY: all deps cells rtl logic lane test signoff clean
 
 all: cells rtl
 
@@ -18,22 +18,61 @@ deps:
 # netlist leaf cells
 cells: $(NETLISTS)
 
-build/cells/%.spice: cells/%.sch cells/%.sym
+# a hierarchical sheet also depends on its parts under cells/CELL/
+.SECONDEXPANSION:
+build/cells/%.spice: cells/%.sch cells/%.sym $$(wildcard cells/$$*/*.sch cells/$$*/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@
 
-# compile the logic for d_cosim
-rtl: build/rtl/tune_counter.vvp
+# compile the logic for d_cosim, and the whole byte to check that it compiles
+rtl: build/rtl/tune_ctrl.vvp build/rtl/trim_top.vvp build/rtl/byte_ctrl.vvp
 
-build/rtl/tune_counter.vvp: rtl/tune_counter.sv
+build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/byte_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s byte_ctrl -o $@ $^
+
+# trim bench driver around the threshold search, for d_cosim
+build/rtl/trim_top.vvp: benches/trim/trim_top.sv rtl/threshold_search.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# closed-loop cases of the logic around the byte model, and its reset test
+logic: deps rtl
+	$(PYTHON) tb/logic_bench.py
 
 # tuning loop at 49.5 and 50.5 percent word clock duty with a 10 mV comparator offset (recorded, no row)
 .PHONY: tune-duty
 tune-duty: build/cells/replica.spice rtl
 	signoff sim signoff/slice.toml tune --corner typical --at wclk_duty=0.495,0.505 --at comparator_offset=0.01 --out build/signoff/tune-duty
+
+# each block's shortest bench at the crossed corners, outside CI (recorded, failures too)
+CROSSED_SLOW_COLD := slow_cold,fast_hot_low,slow_fets_fast_passives_cold
+CROSSED := channel:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
+	pad_esd:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
+	term:slow_cold,fast_hot_low,slow_fets_fast_passives_cold_high,fast_fets_slow_passives_hot_low \
+	wdrv:slow_cold,fast_hot_low,slow_fets_fast_passives_cold_high,fast_fets_slow_passives_hot_low \
+	ctle:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
+	ctle_saturation:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
+	slicer:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low \
+	dfe_sel:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
+	strobe:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
+	strobe_dly:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
+	demux:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
+	tune:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low \
+	bias:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low
+
+.PHONY: crossed
+crossed: all
+	@status=0; for run in $(CROSSED); do \
+	  bench=$${run%%:*}; corners=$${run#*:}; \
+	  echo "crossed: $$bench at $$corners"; \
+	  signoff sim benches/crossed/crossed.toml $$bench --corner $$corners -j 2 --out build/signoff/crossed/$$bench || status=1; \
+	done; exit $$status
 
 # typical transistor lane
 lane: deps all

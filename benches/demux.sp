@@ -57,7 +57,7 @@ xsel qe qe qo qo clk clkb force1 force0 de do vdd vss dfe_sel
 cw_de de 0 10f
 cw_do do 0 10f
 xdut de do clk clkb clkf slip swap rst_n word15 word14 word13 word12 word11 word10 word9 word8
-+ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx vdd vss demux
++ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx wclk_q vdd vss demux
 
 * logic inputs and wire on the word and its clock
 cw_word0 word0 0 20f
@@ -77,6 +77,7 @@ cw_word13 word13 0 20f
 cw_word14 word14 0 20f
 cw_word15 word15 0 20f
 cw_wclk wclk_rx 0 50f
+cw_wclk_q wclk_q 0 50f
 
 .csparam vsup = {vdd}
 
@@ -332,5 +333,142 @@ echo do_setup_ps = $&do_setup_ps
 echo do_hold_ps = $&do_hold_ps
 let chain_setup_ps = chain_setup*1e12
 echo chain_setup_ps = $&chain_setup_ps
+
+* wclk_q against wclk_rx, at full speed on this run, then at half speed on a second run
+set half_level = "$&half"
+set q_errors_full = 0
+let speed = 0
+while speed < 2
+  if speed = 1
+    echo half speed, strobe at 400 MHz
+    alterparam period=2.5n
+    reset
+    tran 20p 110n
+
+    * Set the loop vectors again, because the new analysis is the current plot.
+    let speed = 1
+  end
+  let half = $half_level
+  let period = 1.25e-9*(1 + speed)
+  let q_edges = 0
+  let q_idle_edges = 0
+  let q_errors = 0
+  let q_sum = 0
+  let q_skew = 0
+
+  * each wclk_rx edge and the next wclk_q edge of the same sense
+  let sense = 0
+  while sense < 2
+    let rx_last = -1
+    let q_last = -1
+    if sense = 0
+      meas tran rx_last when v(wclk_rx)=$&half rise=last td=21n
+      meas tran q_last when v(wclk_q)=$&half rise=last td=21n
+    else
+      meas tran rx_last when v(wclk_rx)=$&half fall=last td=21n
+      meas tran q_last when v(wclk_q)=$&half fall=last td=21n
+    end
+    if rx_last < 0 | q_last < 0
+      echo "no word clock edges"
+      quit 1
+    end
+    let k = 1
+    let tx = 0
+    while tx < rx_last
+      let tx = -1
+      if sense = 0
+        meas tran tx when v(wclk_rx)=$&half rise=$&k td=21n
+      else
+        meas tran tx when v(wclk_rx)=$&half fall=$&k td=21n
+      end
+      if tx < 0
+        echo "missing word clock edge"
+        quit 1
+      end
+
+      * skip the edges around the slip, which holds the divider one cycle
+      if tx < q_last - 1e-9 & (tx < 100e-9 | tx > 125e-9)
+        let tqe = -1
+        if sense = 0
+          meas tran tqe when v(wclk_q)=$&half rise=1 td=$&tx
+        else
+          meas tran tqe when v(wclk_q)=$&half fall=1 td=$&tx
+        end
+        if tqe < 0
+          echo "missing wclk_q edge"
+          quit 1
+        end
+        let delay = tqe - tx
+        let cycles = delay/period
+        echo wclk_q after wclk_rx edge at $&tx : $&cycles cycles
+        let off = abs(delay - 2*period)
+        if off > period/4
+          let q_errors = q_errors + 1
+        end
+        if speed = 0 & tx > 245.6e-9 & tx < 285.5e-9 & off <= period/4
+          let q_idle_edges = q_idle_edges + 1
+        end
+        if off > q_skew
+          let q_skew = off
+        end
+        let q_edges = q_edges + 1
+        let q_sum = q_sum + delay
+      end
+      let k = k + 1
+    end
+    let sense = sense + 1
+  end
+
+  * duty cycle over one word period, and 20 to 80 percent rise time
+  let word_period = 8*period
+  let rx_rise = -1
+  let rx_fall = -1
+  let q_rise = -1
+  let q_fall = -1
+  meas tran rx_rise when v(wclk_rx)=$&half rise=2 td=21n
+  meas tran rx_fall when v(wclk_rx)=$&half fall=1 td=$&rx_rise
+  meas tran q_rise when v(wclk_q)=$&half rise=1 td=$&rx_rise
+  meas tran q_fall when v(wclk_q)=$&half fall=1 td=$&q_rise
+  let low = 0.2*2*half
+  let high = 0.8*2*half
+  let rx_edge = -1
+  let q_edge = -1
+  meas tran rx_edge trig v(wclk_rx) val=$&low rise=2 td=21n targ v(wclk_rx) val=$&high rise=2 td=21n
+  meas tran q_edge trig v(wclk_q) val=$&low rise=2 td=21n targ v(wclk_q) val=$&high rise=2 td=21n
+  if rx_rise < 0 | rx_fall < 0 | q_rise < 0 | q_fall < 0 | rx_edge < 0 | q_edge < 0 | q_edges < 6
+    echo "missing wclk_q measurements"
+    quit 1
+  end
+  let rx_duty = 100*(rx_fall - rx_rise)/word_period
+  let q_duty = 100*(q_fall - q_rise)/word_period
+  let q_cycles = q_sum/q_edges/period
+  let q_skew_ps = q_skew*1e12
+  let rx_edge_ps = rx_edge*1e12
+  let q_edge_ps = q_edge*1e12
+  if speed = 0
+    if q_idle_edges < 6
+      echo "wclk_q does not run through idle"
+      quit 1
+    end
+    set q_errors_full = "$&q_errors"
+    echo wclk_q_edges = $&q_edges
+    echo wclk_q_idle_edges = $&q_idle_edges
+    echo wclk_q_cycles = $&q_cycles
+    echo wclk_q_skew_ps = $&q_skew_ps
+    echo wclk_rx_duty_pct = $&rx_duty
+    echo wclk_q_duty_pct = $&q_duty
+    echo wclk_rx_rise_ps = $&rx_edge_ps
+    echo wclk_q_rise_ps = $&q_edge_ps
+  else
+    let q_errors = q_errors + $q_errors_full
+    echo wclk_q_half_edges = $&q_edges
+    echo wclk_q_half_cycles = $&q_cycles
+    echo wclk_q_half_skew_ps = $&q_skew_ps
+    echo wclk_rx_half_duty_pct = $&rx_duty
+    echo wclk_q_half_duty_pct = $&q_duty
+    echo wclk_q_errors = $&q_errors
+  end
+  let speed = speed + 1
+end
 .endc
 .end

@@ -33,10 +33,9 @@ vkn sn2 sn pwl(0 0 {tpark} 0 {tpark+2n} {vpark_n})
 rsp sp2 dqs {rsrc}
 rsn sn2 dqs_n {rsrc}
 
-* pads, termination on, the pad and ESD load at its 200 fF budget
-* The kit diodes of pad_esd stop this transient with "timestep too small", so they are left out here.
-cpadp dqs vss 200f
-cpadn dqs_n vss 200f
+* pads with clamps, termination on
+xpadp dqs vddq vss pad_esd
+xpadn dqs_n vddq vss pad_esd
 xtermp dqs vss vddq term
 xtermn dqs_n vss vddq term
 
@@ -64,6 +63,8 @@ cslice_clkb clkb vss 416f
 cdiv_clkf clkf vss 40f
 
 .control
+set num_threads=1
+
 * vectors made after a transient belong to its plot, so everything kept across runs is made here
 let nfail = 0
 let d0 = 0

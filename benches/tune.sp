@@ -35,8 +35,8 @@ ioff 0 xrep.vhi {comparator_offset/15k}
 * counter in d_cosim, clocked by the word clock at the replica's pin
 abridge_in [wclk rst en up_rise up_fall load] [d_clk d_rst d_en d_rise d_fall d_load] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-acounter [d_clk d_rst d_en d_rise d_fall d_load] [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail] counter
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tune_counter.vvp"] delay=100p
+acounter [d_clk d_rst d_en d_rise d_fall d_load] [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail] tune_ctrl
+.model tune_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tune_ctrl.vvp"] delay=100p
 abridge_out [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail] [cap4 cap3 cap2 cap1 cap0 code4 code3 code2 code1 code0 fail] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 

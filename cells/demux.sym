@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 380 -80 380 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 400 -80 400 -80 -20 {}
 T {@symname} -80 -45 0 0 0.25 0.25 {}
-T {@name} -80 385 0 0 0.2 0.2 {}
+T {@name} -80 405 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=de dir=in}
 L 7 -100 0 -80 0 {}
 T {de} -75 -6 0 0 0.15 0.15 {}
@@ -85,9 +85,12 @@ T {word0} 75 294 0 1 0.15 0.15 {}
 B 5 97.5 317.5 102.5 322.5 {name=wclk_rx dir=out}
 L 7 80 320 100 320 {}
 T {wclk_rx} 75 314 0 1 0.15 0.15 {}
-B 5 97.5 337.5 102.5 342.5 {name=vdd dir=inout}
+B 5 97.5 337.5 102.5 342.5 {name=wclk_q dir=out}
 L 7 80 340 100 340 {}
-T {vdd} 75 334 0 1 0.15 0.15 {}
-B 5 97.5 357.5 102.5 362.5 {name=vss dir=inout}
+T {wclk_q} 75 334 0 1 0.15 0.15 {}
+B 5 97.5 357.5 102.5 362.5 {name=vdd dir=inout}
 L 7 80 360 100 360 {}
-T {vss} 75 354 0 1 0.15 0.15 {}
+T {vdd} 75 354 0 1 0.15 0.15 {}
+B 5 97.5 377.5 102.5 382.5 {name=vss dir=inout}
+L 7 80 380 100 380 {}
+T {vss} 75 374 0 1 0.15 0.15 {}

@@ -2,9 +2,10 @@
 """Transistor lane"""
 
 import os
+import resource
 import subprocess
 import sys
-import tomllib
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,12 @@ RAMP = 2e-9
 DATA_START = 3e-9
 NEIGHBOUR_A = dict(taps=(9, 5), width=9, seed=0x1A5)
 NEIGHBOUR_B = dict(taps=(11, 9), width=11, seed=0x5B3)
+RESET_RELEASE = 15e-9
+DLY_CYCLE = 2
+SLIP_CYCLE = 3
+SETTLE_CYCLES = 2
+WORDS = 9
+STABLE = 200e-12
 
 
 def log(message):
@@ -42,12 +49,6 @@ def environment():
         if not Path(settings[name]).is_file():
             fail(f"{name} names no file: {settings[name]}")
     return settings
-
-
-def load_codes(path):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    return table["codes"], table["run"]
 
 
 def bits_of(value, width):
@@ -83,11 +84,20 @@ def static(name, node, value, vdd):
     return f"v{name} {node} 0 {ramp(vdd) if value else 0}"
 
 
-def write_deck(settings, codes, run, path, stop, bits_victim, bits_a, bits_b, strobe):
+def pulses(cycles, vdd):
+    """PWL of one word clock high pulse at each given cycle, edges on the bench's word clock."""
+    points = [(0.0, 0.0)]
+    for cycle in sorted(cycles):
+        rise = WORD_CLOCK / 4 + cycle * WORD_CLOCK
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + WORD_CLOCK, vdd), (rise + WORD_CLOCK + 100e-12, 0.0)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.4g}" for time, value in points) + ")"
+
+
+def write_deck(settings, codes, path, stop, slip_cycles, bits_victim, bits_a, bits_b, strobe):
     vdd = float(settings["SIGNOFF_VDD"])
     vddq = float(settings["SIGNOFF_VDDQ"])
     lines = [
-        "* read lane, PRBS7 through pads and channel",
+        "* read lane, PRBS7 through pads and channel on trained codes",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'lane.sp'}",
@@ -142,34 +152,39 @@ def write_deck(settings, codes, run, path, stop, bits_victim, bits_a, bits_b, st
         f"vwclk wclk_src 0 pulse(0 {vdd} {WORD_CLOCK / 4:.4e} 100p 100p {WORD_CLOCK / 2 - 100e-12:.4e} {WORD_CLOCK:.4e})",
         "rwclk wclk_src wclk 50",
         "",
-        "* demux reset released after the bias settles",
-        f"vrst rst_n 0 pwl(0 0 {run['reset_release_ns']}n 0 {run['reset_release_ns'] + 0.1}n {vdd})",
+        "* demux reset released with the strobe delay at its reset code, as in training",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {vdd})",
         "",
-        "* fixed codes",
+        "* slips pulsed one word clock wide, as the logic pulses them",
+        f"vslip slip 0 {pulses(slip_cycles, vdd)}",
+        "",
+        "* trained codes",
     ]
-    preset = bits_of(codes["preset"], 3)
-    cap = bits_of(codes["cap"], 5)
-    tune_cap = bits_of(codes["tune_cap"], 5)
-    dly = bits_of(codes["dly"], 7)
-    force = bits_of(codes["force"], 2)
     fixed = {}
-    for index, bit in enumerate(preset):
+    for index, bit in enumerate(bits_of(codes["preset"], 3)):
         fixed[f"preset{2 - index}"] = bit
-    for index, bit in enumerate(cap):
+    for index, bit in enumerate(bits_of(codes["ctle_cap"], 5)):
         fixed[f"cap{4 - index}"] = bit
-    for index, bit in enumerate(tune_cap):
+    for index, bit in enumerate(bits_of(codes["tune_cap"], 5)):
         fixed[f"tcap{4 - index}"] = bit
-    for index, bit in enumerate(dly):
-        fixed[f"dly{6 - index}"] = bit
-    for index, bit in enumerate(force):
+    for index, bit in enumerate(bits_of(codes["force"], 2)):
         fixed[f"force{1 - index}"] = bit
-    for prefix, key in [("tep", "threshold_even_plus"), ("ten", "threshold_even_minus"),
-                        ("top", "threshold_odd_plus"), ("ton", "threshold_odd_minus")]:
-        for index, bit in enumerate(threshold_bits(codes[key])):
+    for slicer, prefix in enumerate(["tep", "ten", "top", "ton"]):
+        for index, bit in enumerate(threshold_bits(codes["thr"][0][slicer])):
             fixed[f"{prefix}{7 - index}"] = bit
-    fixed.update(half=0, en=1, odt_n=0, slip=0, swap=codes["swap"], clk_en=1)
+    fixed.update(half=0, en=1, odt_n=0, swap=int(bool(codes["swap"][0])), clk_en=1)
     for node, value in fixed.items():
         lines.append(static(f"c_{node}", node, value, vdd))
+
+    # the delay code moves from its reset value to the trained one on a word clock edge after the reset
+    change = WORD_CLOCK / 4 + DLY_CYCLE * WORD_CLOCK
+    for index, bit in enumerate(bits_of(codes["dly"], 7)):
+        node = f"dly{6 - index}"
+        if bit:
+            lines.append(f"vc_{node} {node} 0 pwl(0 0 {change:.4e} 0 {change + 100e-12:.4e} {vdd})")
+        else:
+            lines.append(f"vc_{node} {node} 0 0")
+
     ports = ("dq dqs dqs_n vref iref wclk preset2 preset1 preset0 half cap4 cap3 cap2 cap1 cap0 en odt_n "
              + " ".join(f"tep{b}" for b in range(7, -1, -1)) + " "
              + " ".join(f"ten{b}" for b in range(7, -1, -1)) + " "
@@ -178,7 +193,7 @@ def write_deck(settings, codes, run, path, stop, bits_victim, bits_a, bits_b, st
              + "force1 force0 slip swap rst_n dly6 dly5 dly4 dly3 dly2 dly1 dly0 clk_en "
              + "tcap4 tcap3 tcap2 tcap1 tcap0 up_rise up_fall "
              + " ".join(f"word{b}" for b in range(15, -1, -1))
-             + " wclk_rx vdd_slice vdd_strobe vdd_tune vddq vterm 0")
+             + " wclk_rx wclk_q vdd_slice vdd_strobe vdd_tune vddq vterm 0")
     words = " ".join(f"word{b}" for b in range(16))
     lines += [
         "",
@@ -191,7 +206,7 @@ def write_deck(settings, codes, run, path, stop, bits_victim, bits_a, bits_b, st
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save v(xlane.xdq.outp) v(xlane.xdq.outn) v(xlane.clk) v(xlane.clkb) v(wclk_rx) {words}",
+        f"save v(xlane.xdq.outp) v(xlane.xdq.outn) v(xlane.clk) v(xlane.clkb) v(wclk_rx) v(wclk_q) {words}",
         "save i(vdd_slice) i(vdd_strobe) i(vdd_tune) v(dq)",
         "run",
         "write lane.raw",
@@ -203,7 +218,7 @@ def write_deck(settings, codes, run, path, stop, bits_victim, bits_a, bits_b, st
 
 
 def slicer_eye(raw, vdd, start, stop, pattern):
-    """Sampling edges of both phases, the slicer input at them, and the eye against the pattern sent."""
+    """Sampling edges of both phases, the slicer input at them, and the eye against the pattern sent, for plots."""
     time = raw["time"]
     edges = np.sort(np.concatenate([
         measure.crossings(time, raw["v(xlane.clk)"], vdd / 2, rising=True),
@@ -230,30 +245,101 @@ def run_spice(deck, folder):
         fail("ngspice wrote no lane.raw")
 
 
+def plan(params, codes, count):
+    """Words the model predicts for the lane's DQ, cycle by cycle, with the slips the lane pulses.
+
+    Eight slips move the word by exactly one word and leave its load quarter where it was, so the lane
+    pulses the logic's slip count modulo eight, starting at SLIP_CYCLE, one clock high and one low."""
+    from byte import ByteModel
+    from link import controls_of
+    slips = len(codes["slips"][0]) % 8
+    slip_cycles = [SLIP_CYCLE + 2 * index for index in range(slips)]
+    byte = ByteModel(params, half=False, seed=1, phase=0, strobe_start_ns=DATA_START * 1e9,
+                     reset_release_ns=RESET_RELEASE * 1e9, wclk_rise_ns=WORD_CLOCK / 4 * 1e9, reset_dly=0)
+    trained = controls_of(codes, False)
+    predicted = []
+    for cycle in range(count):
+        controls = dict(trained, dly=int(codes["dly"]) if cycle >= DLY_CYCLE else 0,
+                        slip=[cycle in slip_cycles] + [False] * 7)
+        predicted.append(byte.cycle(controls)[0])
+    return byte, slip_cycles, predicted
+
+
+def capture_instant(byte, cycle, word, edge):
+    """Word clock edge at which the logic registers a word that changes in a cycle."""
+    ready = byte.edge_ns(cycle) + word.change_ns + word.unstable_ns
+    base = byte.edge_ns(0) + (byte.period / 2 if edge == "falling" else 0.0)
+    return (base + np.ceil((ready - base) / byte.period) * byte.period) * 1e-9
+
+
+def lane_eye(raw, byte, codes, vdd, start, stop, sent):
+    """Differential slicer input at every sampling edge, each against the sent bit the model maps to it."""
+    time = raw["time"]
+    differential = raw["v(xlane.xdq.outp)"] - raw["v(xlane.xdq.outn)"]
+    cursor = byte.cursor(codes["preset"], codes["dly"], 0)
+    values, bits = [], []
+    for phase, name in enumerate(["v(xlane.clk)", "v(xlane.clkb)"]):
+        edges = measure.crossings(time, raw[name], vdd / 2, rising=True)
+        edges = edges[(edges > start) & (edges < stop)]
+        delay = byte.sample_delay(codes["dly"], phase) * 1e-9
+        index = np.round((edges - byte.strobe_start * 1e-9 - delay) / (UI)).astype(int)
+        if np.any(index % 2 != phase):
+            fail(f"{name} edges do not fall on the model's {'even' if phase == 0 else 'odd'} strobe bits")
+        values.append(measure.sample(time, differential, edges + byte.sampling_shift * 1e-9))
+        bits.append(sent[index - cursor])
+    values, bits = np.concatenate(values), np.concatenate(bits)
+    return measure.eye_height(values, bits), values.size
+
+
 def main():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
-    codes, run = load_codes(ROOT / "benches" / "lane_codes.toml")
     vdd = float(settings["SIGNOFF_VDD"])
-    words = int(run["words"])
-    first = int(run["first_word"])
-    offset = int(run["bit_offset"])
-    stop = (words + first + 1) * WORD_CLOCK + float(run["start_ns"]) * 1e-9
-    count = int(np.ceil(stop / UI)) + 2
+    import model_bench
+
+    # block parameters and the codes the logic trains on the model
+    started = clock.time()
+    params_path = model_bench.measure_blocks(settings, folder)
+    from byte import load_params
+    params = load_params(params_path)
+    codes = model_bench.run_training(params_path, False, folder / "train_full")
+    log(f"blocks and training took {clock.time() - started:.0f} s: preset {codes['preset']}, ctle_cap "
+        f"{codes['ctle_cap']}, tune_cap {codes['tune_cap']}, dly {codes['dly']}, thresholds of DQ 0 "
+        f"{codes['thr'][0]}, swap {int(bool(codes['swap'][0]))}, {len(codes['slips'][0])} slips, "
+        f"{codes['capture']} capture")
+
+    # the words the model predicts for this deck
+    slips = len(codes["slips"][0]) % 8
+    first = SLIP_CYCLE + 2 * slips + SETTLE_CYCLES
+    count = first + WORDS + 2
+    byte, slip_cycles, predicted = plan(params, codes, count)
+    compared = [(cycle, word) for cycle, word in enumerate(predicted) if cycle >= first][:WORDS]
+    if len(compared) < WORDS or any(word.first_bit < 0 or word.first_bit % 16 for _, word in compared):
+        fail("the model predicts no aligned words for the lane: "
+             + ", ".join(str(word.first_bit) for _, word in compared))
+    instants = [capture_instant(byte, cycle, word, codes["capture"]) for cycle, word in compared]
+    stop = instants[-1] + WORD_CLOCK / 2
+    bits = int(np.ceil(stop / UI)) + 2
 
     # sent patterns
-    victim = np.resize(measure.prbs7(127), count)
-    neighbour_a = measure.prbs(count, **NEIGHBOUR_A)
-    neighbour_b = measure.prbs(count, **NEIGHBOUR_B)
-    strobe = np.arange(count, dtype=np.int8) % 2 == 0
-    strobe = strobe.astype(np.int8)
+    victim = np.resize(measure.prbs7(127), bits + 64)
+    neighbour_a = measure.prbs(bits, **NEIGHBOUR_A)
+    neighbour_b = measure.prbs(bits, **NEIGHBOUR_B)
+    strobe = (np.arange(bits, dtype=np.int8) % 2 == 0).astype(np.int8)
+    model_sent = byte.sent_bits(compared[-1][1].first_bit + 16)
+    if not np.array_equal(model_sent[:bits], victim[:bits]):
+        fail("the model's PRBS7 differs from the bits the lane sends")
 
     # kit models need HSPICE compatibility
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / "lane.sp"
-    write_deck(settings, codes, run, deck, stop, victim, neighbour_a, neighbour_b, strobe)
-    log(f"corner {settings['SIGNOFF_CORNER']}: {count} bits sent over {stop * 1e9:.1f} ns")
+    write_deck(settings, codes, deck, stop, slip_cycles, victim[:bits], neighbour_a, neighbour_b, strobe)
+    log(f"corner {settings['SIGNOFF_CORNER']}: {bits} bits sent over {stop * 1e9:.1f} ns, slips at cycles "
+        f"{slip_cycles}, words compared from cycle {first}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_spice(deck, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     raw = measure.read_raw(folder / "lane.raw")
     needed = ["time", "v(wclk_rx)", "v(xlane.clk)", "v(xlane.clkb)", "v(xlane.xdq.outp)",
@@ -263,42 +349,51 @@ def main():
     if missing:
         fail("raw file lacks " + ", ".join(missing))
     time = raw["time"]
+    if time[-1] < stop * 0.999:
+        fail(f"the transient stopped at {time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
 
-    # words at the capture edges
-    capture = measure.crossings(time, raw["v(wclk_rx)"], vdd / 2, rising=True)
-    capture = capture + float(run["capture_delay_ns"]) * 1e-9
-    capture = capture[capture < time[-1]]
-    if capture.size < first + words:
-        fail(f"only {capture.size} word clock edges, {first + words} needed")
-    capture = capture[first:first + words]
-    levels = np.stack([measure.sample(time, raw[f"v(word{b})"], capture) > vdd / 2 for b in range(16)])
-    received_words = (levels.astype(np.int64) * (1 << np.arange(16))[:, None]).sum(axis=0)
-    received = measure.words_to_bits(received_words)
-    expected = victim[offset:offset + received.size]
-    if expected.size != received.size:
-        fail("bit offset runs past the pattern")
-    errors, compared = measure.compare_bits(expected, received)
-    log(f"{errors} errors in {compared} bits at the fixed bit offset {offset}")
+    # words on the trained edge, stable either side of it, against the sent words the model names
+    errors = unstable = 0
+    for (cycle, word), instant in zip(compared, instants):
+        window = (time > instant - STABLE) & (time < instant + STABLE)
+        levels = []
+        for bit in range(16):
+            trace = raw[f"v(word{bit})"]
+            inside = np.concatenate([measure.sample(time, trace, [instant - STABLE, instant + STABLE]), trace[window]])
+            high, low = np.all(inside > vdd / 2), np.all(inside < vdd / 2)
+            if not (high or low):
+                unstable += 1
+            levels.append(int(measure.sample(time, trace, [instant])[0] > vdd / 2))
+        received = np.array(levels, dtype=np.int8)
+        expected = victim[word.first_bit:word.first_bit + 16]
+        wrong = int(np.count_nonzero(received != expected))
+        errors += wrong
+        log(f"cycle {cycle}: word {word.first_bit // 16} of the DRAM at {instant * 1e9:.2f} ns, {wrong} bits wrong")
+    compared_bits = 16 * len(compared)
+    log(f"{errors} errors and {unstable} bits unstable within 200 ps of the {codes['capture']} edge in "
+        f"{compared_bits} bits")
 
-    # report the best alignment for the codes file, never used for the result
-    scores = [np.count_nonzero(victim[shift:shift + received.size] != received)
-              for shift in range(victim.size - received.size)]
-    log(f"closest alignment: bit offset {int(np.argmin(scores))} with {min(scores)} errors")
-
-    # eye at the slicer inputs on the sampling edges
-    edges, _, eye = slicer_eye(raw, vdd, float(run["start_ns"]) * 1e-9, time[-1], victim)
-    log(f"eye at the slicer input {eye * 1e3:.1f} mV over {edges.size} samples")
+    # eye at the slicer input, lane against model
+    start = byte.edge_ns(first) * 1e-9 - WORD_CLOCK
+    eye, samples = lane_eye(raw, byte, codes, vdd, start, time[-1] - UI, victim)
+    model_eye = byte.eye(codes) * 1e-3
+    error_pct = abs(model_eye - eye) / eye * 100 if eye > 0 else float("inf")
+    log(f"eye at the slicer input {eye * 1e3:.1f} mV over {samples} samples, model {model_eye * 1e3:.1f} mV")
 
     # energy over the compared words
-    start, end = capture[0] - WORD_CLOCK, capture[-1]
+    begin, end = instants[0] - WORD_CLOCK, instants[-1]
     power = -vdd * (raw["i(vdd_slice)"] + (raw["i(vdd_strobe)"] + raw["i(vdd_tune)"]) / 8)
-    joules = measure.energy(time, power, start, end)
-    per_bit = joules / ((end - start) / UI)
+    joules = measure.energy(time, power, begin, end)
+    per_bit = joules / ((end - begin) / UI)
+    log(f"ngspice took {cpu:.0f} CPU seconds for {stop / UI:.0f} UI, {cpu / (stop / UI):.2f} CPU seconds per UI")
 
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
+    print(f"errors = {errors + unstable}")
+    print(f"bits = {compared_bits}")
     print(f"eye_mv = {eye * 1e3:.2f}")
+    print(f"eye_model_mv = {model_eye * 1e3:.2f}")
+    print(f"eye_model_error_pct = {error_pct:.2f}")
     print(f"energy_pj = {per_bit * 1e12:.3f}")
+    print(f"cpu_per_ui_s = {cpu / (stop / UI):.3f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 + top7 top6 top5 top4 top3 top2 top1 top0 ton7 ton6 ton5 ton4 ton3 ton2 ton1 ton0
 + force1 force0 slip swap rst_n
 + word15 word14 word13 word12 word11 word10 word9 word8
-+ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx
++ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx wclk_q
 + vdd vddq vterm vss
 
 * pad and termination
@@ -28,5 +28,5 @@ xdfe sep sen sop son clk clkb force1 force0 de do vdd vss dfe_sel
 * demux to the 16-bit word
 xdemux de do clk clkb clkf slip swap rst_n
 + word15 word14 word13 word12 word11 word10 word9 word8
-+ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx vdd vss demux
++ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx wclk_q vdd vss demux
 .ends dq_slice

@@ -11,7 +11,7 @@
 + force1 force0 slip swap rst_n dly6 dly5 dly4 dly3 dly2 dly1 dly0 clk_en
 + tcap4 tcap3 tcap2 tcap1 tcap0 up_rise up_fall
 + word15 word14 word13 word12 word11 word10 word9 word8
-+ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx
++ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx wclk_q
 + vdd_slice vdd_strobe vdd_tune vddq vterm vss
 
 * bias from the shared reference
@@ -24,7 +24,7 @@ xdq dq vref nbias_ctle nbias_dac clk clkb clkf
 + top7 top6 top5 top4 top3 top2 top1 top0 ton7 ton6 ton5 ton4 ton3 ton2 ton1 ton0
 + force1 force0 slip swap rst_n
 + word15 word14 word13 word12 word11 word10 word9 word8
-+ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx
++ word7 word6 word5 word4 word3 word2 word1 word0 wclk_rx wclk_q
 + vdd_slice vddq vterm vss dq_slice
 
 * strobe path for the byte

@@ -1,0 +1,44 @@
+* CTLE small-signal transfer from the pad to the slicer input, every preset and mode
+
+.include {{HEADER}}
+.include {{NETLIST}}
+
+* supplies, pad held at the zero level, reference voltage and reference current
+vdd vdd 0 {vdd}
+vddq vddq 0 {vddq}
+vhi hi 0 {vdd}
+vpad dq 0 dc {{PAD}} ac 1
+vref_src vref_top 0 {vddq}
+rref_top vref_top vref 1428.6
+rref_bottom vref 0 3333.3
+cref vref 0 10p
+iref_src vdd iref 20u
+riref vdd iref 1meg
+ciref vdd iref 1p
+xbias iref hi nbias_ctle nbias_dac nbias_rx vdd 0 bias
+
+* preset, mode and bank code, changed between the sweeps
+vp2 p2 0 0
+vp1 p1 0 0
+vp0 p0 0 0
+vhalf half 0 0
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+
+* CTLE with four slicers held in evaluation
+xctle dq vref outp outn p2 p1 p0 half c4 c3 c2 c1 c0 nbias_ctle hi vdd 0 ctle
+xsep outp outn hi sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsen outp outn hi sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsop outp outn hi sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xson outp outn hi son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+
+.options klu
+
+.control
+{{RUNS}}
+quit 0
+.endc
+.end

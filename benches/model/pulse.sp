@@ -1,0 +1,63 @@
+* Victim step through the channel to the slicer input
+
+.include {{HEADER}}
+.include {{NETLIST}}
+.include {{CHANNEL}}
+
+* receiver and DRAM supplies
+vdd vdd 0 {vdd}
+vddq vddq 0 {vddq}
+vterm vterm 0 {vddq}
+vdram vdd_dram 0 {vdd}
+vdramq vddq_dram 0 {vddq}
+vhi hi 0 {vdd}
+
+* Step the victim driver once with a 60 ps edge centred on the bit start; the neighbours send zeros.
+* vhold lifts the driver input for the operating point of a long run of ones.
+vd_v d_step 0 pwl(0 0 {{START}} 0 {{END}} {vdd})
+vhold d_v d_step dc 0
+xdrv_v d_v vdd_dram far_v vdd_dram vddq_dram 0 wdrv
+xdrv_a 0 vdd_dram far_a vdd_dram vddq_dram 0 wdrv
+xdrv_b 0 vdd_dram far_b vdd_dram vddq_dram 0 wdrv
+cpin_v far_v 0 1p
+cpin_a far_a 0 1p
+cpin_b far_b 0 1p
+
+* board and package, neighbours on pads of their own
+xch_dq dq near_a near_b far_v far_a far_b dq_channel
+xpad_a near_a vddq 0 pad_esd
+xpad_b near_b vddq 0 pad_esd
+xterm_a near_a 0 vterm term
+xterm_b near_b 0 vterm term
+
+* reference voltage and reference current
+vref_src vref_top 0 {vddq}
+rref_top vref_top vref 1428.6
+rref_bottom vref 0 3333.3
+cref vref 0 10p
+iref_src vdd iref 20u
+riref vdd iref 1meg
+ciref vdd iref 1p
+xbias iref hi nbias_ctle nbias_dac nbias_rx vdd 0 bias
+
+* victim pad, termination, CTLE with its preset sources and four slicers held in evaluation
+xpad dq vddq 0 pad_esd
+xterm dq 0 vterm term
+vp2 p2 0 0
+vp1 p1 0 0
+vp0 p0 0 0
+xctle dq vref outp outn p2 p1 p0 {{HALF}} {{CAP}} nbias_ctle hi vdd 0 ctle
+xsep outp outn hi sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsen outp outn hi sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsop outp outn hi sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xson outp outn hi son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+
+.options klu
+
+.control
+set filetype=binary
+save v(d_v) v(dq) v(outp) v(outn) v(xsep.cm)
+{{RUNS}}
+quit 0
+.endc
+.end

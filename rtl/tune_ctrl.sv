@@ -1,0 +1,141 @@
+// Replica RC tuning control
+`timescale 1ns / 1ps
+
+module tune_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       up_rise,
+    input  logic       up_fall,
+    input  logic       load,
+    output logic [4:0] cap,
+    output logic [4:0] code,
+    output logic       fail,
+    output logic       done,
+    output logic [4:0] rise_code,
+    output logic [4:0] fall_code,
+    output logic [1:0] pressed
+);
+
+    localparam logic [8:0] MID = 9'd256;
+    localparam logic [8:0] TOP = 9'd511;
+    localparam int PRESS_LIMIT = 64;
+    localparam int REVERSAL_LIMIT = 16;
+    localparam int DECISION_LIMIT = 256;
+    localparam int CODE_SPREAD = 3;
+
+    typedef enum logic [1:0] {
+        LOCK_RISE,
+        LOCK_FALL,
+        HOLD
+    } state_t;
+
+    state_t      state;
+    logic        en_q;
+    logic        rise_q;
+    logic        decision;
+    logic        last_decision;
+    logic [8:0]  count;
+    logic [8:0]  next;
+    logic [8:0]  rise_count;
+    logic [8:0]  fall_count;
+    logic [9:0]  count_sum;
+    logic [6:0]  press;
+    logic [4:0]  reversals;
+    logic [8:0]  decisions;
+    logic        pushing;
+    logic        lock_end;
+    logic [4:0]  spread;
+
+    // Retime the rising-edge decision on the falling edge, because it is
+    // still resolving when the next rising edge would sample it.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) rise_q <= 1'b0;
+        else        rise_q <= up_rise;
+    end
+
+    // take the decision of the comparator being locked
+    assign decision = (state == LOCK_FALL) ? up_fall : rise_q;
+
+    // step by two counts and saturate at both ends
+    always_comb begin
+        if (decision) next = (count >= TOP - 9'd1) ? TOP : count + 9'd2;
+        else          next = (count <= 9'd1) ? 9'd0 : count - 9'd2;
+    end
+
+    // End a lock after enough reversals, after the decision limit, or when
+    // the count has pressed against an end for the press limit.
+    assign pushing  = (count == TOP && decision) || (count == '0 && !decision);
+    assign lock_end = (reversals == 5'(REVERSAL_LIMIT - 1) && decision != last_decision)
+                   || decisions == 9'(DECISION_LIMIT - 1)
+                   || (pushing && press == 7'(PRESS_LIMIT - 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_q          <= 1'b0;
+            state         <= LOCK_RISE;
+            count         <= MID;
+            rise_count    <= MID;
+            fall_count    <= MID;
+            last_decision <= 1'b0;
+            press         <= '0;
+            reversals     <= '0;
+            decisions     <= '0;
+            pressed       <= '0;
+        end else begin
+            en_q <= en;
+
+            // restart from mid-scale on a rising enable
+            if (en && !en_q) begin
+                state     <= LOCK_RISE;
+                count     <= MID;
+                press     <= '0;
+                reversals <= '0;
+                decisions <= '0;
+                pressed   <= '0;
+            end else if (en && state != HOLD) begin
+                last_decision <= decision;
+                decisions     <= decisions + 9'd1;
+                if (decisions != '0 && decision != last_decision)
+                    reversals <= reversals + 5'd1;
+                press <= pushing ? press + 7'd1 : '0;
+
+                if (lock_end) begin
+                    count     <= MID;
+                    press     <= '0;
+                    reversals <= '0;
+                    decisions <= '0;
+                    if (state == LOCK_RISE) begin
+                        rise_count <= count;
+                        pressed[0] <= pushing && press == 7'(PRESS_LIMIT - 1);
+                        state      <= LOCK_FALL;
+                    end else begin
+                        fall_count <= count;
+                        pressed[1] <= pushing && press == 7'(PRESS_LIMIT - 1);
+                        state      <= HOLD;
+                    end
+                end else begin
+                    count <= next;
+                end
+            end
+        end
+    end
+
+    // drive the bank from the mean of both locks once they are done
+    assign count_sum = {1'b0, rise_count} + {1'b0, fall_count};
+    assign cap       = (state == HOLD) ? count_sum[9:5] : count[8:4];
+    assign rise_code = rise_count[8:4];
+    assign fall_code = fall_count[8:4];
+    assign done      = (state == HOLD);
+
+    // flag an end pressed or locks further apart than offsets explain
+    assign spread = (rise_code > fall_code) ? rise_code - fall_code : fall_code - rise_code;
+    assign fail   = done && (pressed != 2'b00 || spread > 5'(CODE_SPREAD));
+
+    // CTLE code register, loaded at the end of tuning and in idle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)    code <= MID[8:4];
+        else if (load) code <= cap;
+    end
+
+endmodule

@@ -1,0 +1,100 @@
+// PRBS7 checker unit test
+`timescale 1ns / 1ps
+
+module checker_test;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        clear = 1'b0;
+    logic        valid = 1'b0;
+    logic        swap = 1'b0;
+    logic [15:0] word = '0;
+    logic [1:0]  condition = '0;
+    logic        seeded;
+    logic        bad_seed;
+    logic [7:0]  errors_even;
+    logic [7:0]  errors_odd;
+    logic [6:0]  lfsr;
+    int          errors = 0;
+
+    prbs7_checker dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .clear       (clear),
+        .valid       (valid),
+        .word        (word),
+        .swap        (swap),
+        .condition   (condition),
+        .seeded      (seeded),
+        .bad_seed    (bad_seed),
+        .errors_even (errors_even),
+        .errors_odd  (errors_odd)
+    );
+
+    always #5 clk = ~clk;
+
+    // next bit of x^7 + x^6 + 1, as the DRAM sends it
+    function automatic logic next_bit();
+        logic bit_out;
+        bit_out = lfsr[6] ^ lfsr[5];
+        lfsr    = {lfsr[5:0], bit_out};
+        return bit_out;
+    endfunction
+
+    initial begin
+        int          want_even;
+        int          want_odd;
+        logic        previous;
+        logic        earlier;
+        logic        counted;
+        logic [15:0] sent;
+        logic [15:0] flips;
+
+        $display("checker test: flipped bits counted by condition and phase, dead input");
+        #12 rst_n = 1'b1;
+        for (int trial = 0; trial < 300; trial++) begin
+            want_even = 0;
+            want_odd  = 0;
+            previous  = 1'b0;
+            lfsr      = 7'($urandom_range(1, 127));
+            condition = 2'($urandom_range(0, 2));
+            swap      = 1'($urandom);
+            @(negedge clk) clear = 1'b1;
+            @(negedge clk) clear = 1'b0;
+
+            // a seed word, then words with random flipped bits
+            for (int index = 0; index < 12; index++) begin
+                for (int i = 0; i < 16; i++)
+                    sent[i] = next_bit();
+                flips = (index == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
+                for (int i = 0; i < 16; i++) begin
+                    earlier = (i == 0) ? previous : sent[i - 1];
+                    counted = condition == 2'd0 || (condition == 2'd1 && earlier)
+                           || (condition == 2'd2 && !earlier);
+                    if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
+                    if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
+                end
+                previous = sent[15];
+                word     = sent ^ flips;
+                valid    = 1'b1;
+                @(negedge clk) valid = 1'b0;
+            end
+            if (errors_even != want_even || errors_odd != want_odd || bad_seed) begin
+                errors++;
+                $display("condition %0d, swap %0d: counted %0d and %0d, flipped %0d and %0d",
+                         condition, swap, errors_even, errors_odd, want_even, want_odd);
+            end
+        end
+
+        // an all-zero input must fail its seed
+        @(negedge clk) clear = 1'b1;
+        @(negedge clk) clear = 1'b0;
+        word  = '0;
+        valid = 1'b1;
+        @(negedge clk) valid = 1'b0;
+        if (!bad_seed) errors++;
+        $display("checker_errors = %0d", errors);
+        $finish;
+    end
+
+endmodule

@@ -10,4 +10,4 @@ The kit's `diode_pw2nd_05v5` and `diode_pd2nw_05v5` models at the pads, together
 
 ## Fix
 
-`pad_esd` now uses a grounded-gate `nfet_01v8` to VSS and a gate-tied `pfet_01v8` to VDDQ, each W=120 L=0.5, whose drain junctions are the ESD diodes. The two clamps and the pad metal come to about 145 fF at 1.26 V (typical). The lane then runs through the ramp.
+`pad_esd` now uses a grounded-gate `nfet_01v8` to VSS and a gate-tied `pfet_01v8` to VDDQ, each with L=0.5, whose drain junctions are the ESD diodes. The lane then runs through the ramp, and so does the strobe path design bench with both strobe pads on `pad_esd`. The clamps' widths and the cell's capacitance are in the note "Pad capacitance short of its budget".

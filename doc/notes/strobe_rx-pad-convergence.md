@@ -10,4 +10,4 @@ The runs complete when the `pad_esd` instances are replaced by 200 fF, with ever
 
 ## Fix
 
-The testbench loads each strobe pad with its 200 fF pad and ESD budget instead of `pad_esd`, keeps the `term` cell, and limits the time step to 10 ps. Every transient now checks its own end time and counts a failure when it stopped early, so a stopped run can no longer pass a measurement. The strobe pads go back to `pad_esd` once that cell converges in a transient.
+The testbench first loaded each strobe pad with a 200 fF capacitor while `pad_esd` still used the kit's ESD diodes, and limited the time step to 10 ps. Every transient checks its own end time and counts a failure when it stopped early, so a stopped run cannot pass a measurement. Since `pad_esd` moved to MOS clamps, the strobe pads carry `pad_esd` and `term` again, and the whole bench completes at typical and slow (see strobe-pads.md).
