@@ -148,8 +148,8 @@ save q_even_plus q_even_minus q_odd_plus q_odd_minus pp_src pn_src np_src nn_src
 + thr_odd_plus_3 thr_odd_plus_2 thr_odd_plus_1 thr_odd_plus_0
 + thr_odd_minus_7 thr_odd_minus_6 thr_odd_minus_5 thr_odd_minus_4
 + thr_odd_minus_3 thr_odd_minus_2 thr_odd_minus_1 thr_odd_minus_0
-* Keep the default tolerances. With mismatch, reltol = 3e-3 moved trip points by up to 11 mV
-* and device bypass by up to 0.5 mV.
+* Keep the default tolerances. With mismatch, reltol = 3e-3 and device bypass together moved
+* trip points by up to 11 mV, and bypass alone by up to 0.5 mV.
 option klu
 let t_stop = t_ramp_end + 4n
 tran 1n $&t_stop

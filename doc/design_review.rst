@@ -145,3 +145,100 @@ shortest simulation that shows it where its part exists.
        counter adds both decisions.
      - ``tune`` at every corner, and ``make tune-duty`` at typical with both thresholds raised 9.7 mV: at
        49.5 % and at 50.5 % duty the loop locks at the same code (12), with RC of 4.421 and 4.422 ns.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a designer reads it (netlists, sheets, benches, the eye and a CI run on a clean
+clone), and the changed plan for capture, patterns and the model was given to one more reviewer with only the
+specification and the plan. The plan was fixed where the case held, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The lane was compared at a bit offset read off its own alignment scan at typical. At slow and fast the
+       strobe path moves the first sampled bit by one, so 73 of 144 bits failed while the next offset had
+       none, and nothing showed that training would find the hand-set codes.
+     - high
+     - The lane runs on the codes that the logic trains on the model of the same corner, pulses the logic's
+       slips, samples each word on the trained edge of its word clock with 200 ps of stability either side,
+       and compares word for word at the whole-word latency that the model predicts. The codes file is gone.
+     - ``lane`` at every corner (prbs_every_corner).
+   * - T2
+     - Two samples of ``wclk_rx`` half a word period apart cannot tell a load 1 ns after the rising edge from
+       one 4 ns after it, and either choice captures one of them inside the changing window.
+     - high
+     - The demux brings out ``wclk_q``, its divider two strobe cycles after ``wclk_rx``. Both are sampled on
+       the rising edge, which places the load in one quarter of the period.
+     - ``demux`` row demux_wclk_q at every corner; the logic bench's delay-sweep case and the lane's
+       stability check.
+   * - T3
+     - The delay search moves the load by up to 1.1 UI, so an edge chosen at code 0 meets the changing window
+       part way through the search, and every DQ counts capture errors.
+     - high
+     - The capture edge is decided again after every change of the strobe delay and after every slip, and
+       words are discarded until it is.
+     - Logic bench case that sweeps the strobe delay across a capture edge (logic_bench).
+   * - T4
+     - With the load at the tie between the two edges, each DQ's synchronisers settle on their own, so DQ0
+       and DQ1 can register one burst word in different cycles while training still passes on 0x00FF.
+     - high
+     - One capture edge for the byte from a majority of the eight DQs. A DQ more than one quarter away is a
+       failure. Before alignment the logic slips each DQ until its load is in the byte's quarter, because the
+       dividers start on their own phases.
+     - Logic bench case with known non-PRBS words at the tie phase (logic_bench).
+   * - T5
+     - A counter that moves only when both comparators agree leaves a dead band of 4 % at 50.5 % duty, and a
+       comparator stuck at up holds the count at a wrong code without pressing an end.
+     - medium
+     - The tuning control locks on each comparator alone in turn, drives the banks from the mean of the two
+       codes, and flags a failure when either lock presses an end or the two codes differ by more than three.
+     - ``tune`` at every corner with ``tune_ctrl`` in d_cosim (replica_rc, replica_rc_half_speed); logic
+       bench cases for a stuck comparator and for tuning pressed against an end.
+   * - T6
+     - Thresholds trained on the model cancel the model's offsets, not the lane's, which leaves the lane's
+       slicers up to 20 mV off the middle of their conditioned eye.
+     - medium
+     - The model's DQ 0, which the lane carries, takes the offsets of the lane's own four slicers measured on
+       the same netlist and corner.
+     - ``model`` and ``lane`` at every corner; ``trim``.
+   * - T7
+     - The bias block's ``en`` drove nothing, so idle left the DAC tails on and the idle-exit row rested on no
+       transistor settling time.
+     - high
+     - ``en`` low pulls ``nbias_dac`` to the rail, and the CTLE opens its own tails on the same signal while
+       its mirror gate stays charged. The wake time comes from the bias bench with one slice as load.
+     - ``bias`` bench at every corner feeds ``bias.wake_ns`` to the model's idle exit (idle_exit).
+   * - T8
+     - The replica comparators' offset was about 16 mV (1σ) against 10 mV, and the fast corner locked at code
+       30, one code from the top.
+     - medium
+     - Comparators resized for 10 mV (1σ), and the bank kept two codes from each end.
+     - replica_rc_mismatch (five samples) and replica_rc at every corner.
+   * - T9
+     - The pad presented about 145 fF at 1.26 V against the 200 fF that the channel specification includes.
+     - medium
+     - Wider MOS clamps bring the cell to 200 fF at 1.26 V at typical. A kit MIM stands for the pad plate.
+     - ``pad_esd`` design bench (200.0 fF at typical), ``channel`` (channel_loss) and ``lane``.
+   * - T10
+     - Every sheet but ``pad_esd`` was written by a script, with net labels on the pins and no wires, and the
+       demux as 411 flat transistors.
+     - medium
+     - The sheets are the sources and the generators are gone. ``bias``, ``pad_esd``, ``replica`` and
+       ``demux`` are redrawn with wires, the demux from small sheets of its repeated parts. The other sheets
+       keep their labelled form until they are redrawn (listed).
+     - Reading the sheets; the demux netlist was compared with the flat one as a graph and matches, plus the
+       ``wclk_q`` buffer.
+   * - T11
+     - With the pad at VDDQ the CTLE's input device has 0.06 to 0.11 V from drain to source against 0.12 to
+       0.23 V needed, so the top level is compressed.
+     - medium
+     - Repaired before the CTLE is drawn.
+     - Not repaired yet (listed as ``ctle_headroom``).

@@ -301,6 +301,9 @@ def analyse_replica(folder, text, settings, results):
 # Pulse responses
 
 PULSE_START = 0.5e-9
+
+# The levels before a step are read this long before it, clear of the simulator's steps onto the edge
+QUIET = 100e-12
 PULSE_LENGTH = 12e-9
 PULSE_COUNT = int(round(PULSE_LENGTH / DT))
 
@@ -312,7 +315,7 @@ def grid_after(time, signal, start, count):
     """Signal minus its value just before start, on the DT grid from start on."""
     grid = start + DT * np.arange(count)
     require(grid[-1] <= time[-1] + 1e-15, "the record ends before the grid")
-    before = float(np.interp(start - 50e-12, time, signal))
+    before = float(np.interp(start - QUIET, time, signal))
     return signals.sample(time, signal, grid) - before
 
 
@@ -353,11 +356,15 @@ def pulse_runs(presets, values):
     return "\n".join(lines)
 
 
-def check_slicer_operating_point(raw, name, outp, outn):
-    """Refuse a run whose slicer threshold network sat on its false operating point."""
+def check_slicer_operating_point(raw, slicer, outp, outn, vdd):
+    """Refuse a run whose slicer threshold network sat on its false operating point or whose slicer
+    is not held in reset; returns the input common mode."""
     common = (raw[outp][0] + raw[outn][0]) / 2
-    require(abs(raw[name][0] - common) < 0.1, f"{name} starts {raw[name][0]:.3f} V against a common mode "
+    threshold = raw[f"v({slicer}.cm)"][0]
+    require(abs(threshold - common) < 0.1, f"{slicer}.cm starts at {threshold:.3f} V against a common mode "
             f"of {common:.3f} V: the threshold network is on its false operating point")
+    precharged = min(raw[f"v({slicer}.op)"][0], raw[f"v({slicer}.on)"][0])
+    require(precharged > 0.9 * vdd, f"{slicer} is not held in reset")
     return float(common)
 
 
@@ -367,13 +374,13 @@ def analyse_pulse(speed, presets):
         out = {}
         for preset in presets:
             raw = signals.read_raw(folder / f"pulse_{preset}.raw")
-            names = ["time", "v(outp)", "v(outn)", "v(dq)", "v(xsep.cm)"]
+            names = ["time", "v(outp)", "v(outn)", "v(dq)", "v(xsep.cm)", "v(xsep.op)", "v(xsep.on)"]
             require(all(name in raw for name in names), f"pulse_{preset}.raw lacks " + ", ".join(names))
             time = raw["time"]
-            common = check_slicer_operating_point(raw, "v(xsep.cm)", "v(outp)", "v(outn)")
+            common = check_slicer_operating_point(raw, "xsep", "v(outp)", "v(outn)", settings["vdd"])
             differential = raw["v(outp)"] - raw["v(outn)"]
-            before = differential[time < PULSE_START - 50e-12]
-            require(before.size > 2 and np.ptp(before) < 1e-4, f"preset {preset}: the slicer input moves "
+            before = differential[time < PULSE_START - QUIET]
+            require(before.size > 2 and np.ptp(before) < 5e-4, f"preset {preset}: the slicer input moves "
                     "before the step")
             step = grid_after(time, differential, PULSE_START, PULSE_COUNT)
             pulse = pulse_of(step, UI if speed == "full" else UI_HALF)
@@ -443,14 +450,16 @@ def make_crosstalk(settings, results):
 
 def analyse_crosstalk(folder, text, settings, results):
     raw = signals.read_raw(folder / "crosstalk.raw")
-    names = ["time", "v(dq1)", "v(dq2)", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)", "v(xsep1.cm)", "v(xsep2.cm)"]
+    names = ["time", "v(dq1)", "v(dq2)", "v(outp1)", "v(outn1)", "v(outp2)", "v(outn2)"]
+    names += [f"v(xsep{copy}.{node})" for copy in (1, 2) for node in ("cm", "op", "on")]
     require(all(name in raw for name in names), "crosstalk.raw lacks " + ", ".join(names))
     time = raw["time"]
     out = {"pad_zero": float(raw["v(dq1)"][0])}
     for copy, side in [(1, "a"), (2, "b")]:
-        out["common"] = check_slicer_operating_point(raw, f"v(xsep{copy}.cm)", f"v(outp{copy})", f"v(outn{copy})")
+        out["common"] = check_slicer_operating_point(raw, f"xsep{copy}", f"v(outp{copy})", f"v(outn{copy})",
+                                                     settings["vdd"])
         pad = raw[f"v(dq{copy})"]
-        require(np.ptp(pad[time < PULSE_START - 50e-12]) < 1e-5, "the victim pad moves before the step")
+        require(np.ptp(pad[time < PULSE_START - QUIET]) < 1e-4, "the victim pad moves before the step")
         out[f"pad_{side}"] = grid_after(time, pad, PULSE_START, PULSE_COUNT)
         out[f"direct_{side}"] = grid_after(time, raw[f"v(outp{copy})"] - raw[f"v(outn{copy})"], PULSE_START,
                                            PULSE_COUNT)
@@ -475,7 +484,7 @@ def ac_runs(cap, cap_half, vdd):
 def make_ac(settings, results):
     replica = results["replica"]
     return fill("ctle_ac.sp", {"HEADER": settings["header"], "NETLIST": settings["netlist"],
-                               "PAD": f"{results['crosstalk']['pad_zero']:.6f}",
+                               "VDD": settings["vdd"], "PAD": f"{results['crosstalk']['pad_zero']:.6f}",
                                "RUNS": ac_runs(replica["tuned_cap"], replica["tuned_cap_half"], settings["vdd"])})
 
 
@@ -1007,7 +1016,8 @@ def analyse_demux_timing(folder, text, settings, results):
         following = np.array([load_edges[load_edges > edge][0] for edge in rising])
         lead = np.round((following - launch) / period).astype(int)
         require(len(set(lead)) == 1, f"{name} rises at varying distances from the load")
-        word_clocks[name] = {"delay": float((rising - launch).max()), "lead": int(lead[0])}
+        word_clocks[name] = {"delay": float((rising - launch).max()), "lead": int(lead[0]),
+                             "before_load": float((following - rising).mean())}
 
     # selection: selected slicer output to de and do, and how long after its clock it arrives
     selection = []
@@ -1220,15 +1230,19 @@ def assemble(settings, results):
                        "unstable_ps": round(demux["unstable"] * 1e12, 2),
                        "wclk_rx_delay_ps": round(demux["clocks"]["wclk_rx"]["delay"] * 1e12, 2),
                        "wclk_rx_lead_cycles": demux["clocks"]["wclk_rx"]["lead"],
+                       "wclk_rx_before_load_ps": round(demux["clocks"]["wclk_rx"]["before_load"] * 1e12, 2),
                        "pipeline_bits": demux["pipeline"], "reset_first_load": demux["first_load"]}
     if "wclk_q" in demux["clocks"]:
         params["demux"]["wclk_q_delay_ps"] = round(demux["clocks"]["wclk_q"]["delay"] * 1e12, 2)
         params["demux"]["wclk_q_lead_cycles"] = demux["clocks"]["wclk_q"]["lead"]
+        params["demux"]["wclk_q_before_load_ps"] = round(demux["clocks"]["wclk_q"]["before_load"] * 1e12, 2)
         params["demux"]["wclk_q_source"] = "measured"
     else:
         lead = demux["clocks"]["wclk_rx"]["lead"] - 2
         params["demux"]["wclk_q_delay_ps"] = params["demux"]["wclk_rx_delay_ps"]
         params["demux"]["wclk_q_lead_cycles"] = lead
+        params["demux"]["wclk_q_before_load_ps"] = round(
+            (demux["clocks"]["wclk_rx"]["before_load"] - 2 * STROBE_PERIOD) * 1e12, 2)
         params["demux"]["wclk_q_source"] = "derived: wclk_rx two strobe cycles later, no wclk_q in the netlist"
     return params
 

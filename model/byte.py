@@ -358,7 +358,7 @@ class ByteModel:
             if pattern:
                 self._sent[start:start + 16] = word_pattern(16)
             else:
-                self._sent[start:start + 16] = self.prbs7[(start + np.arange(16)) % 127]
+                self._sent[start:start + 16] = self.prbs7[(start + np.arange(16)) % self.prbs7.size]
             self._sent_count += 16
         return self._sent[:upto + 1]
 
@@ -512,7 +512,7 @@ class ByteModel:
         shift = self.cursor(preset, dly, dq) if cursor is None else int(cursor)
         edges = np.arange(first, first + count)
         instants = edges * self.ui + offsets[edges % 2]
-        bits = self.prbs7[np.arange(edges[-1] + abs(shift) + 4) % 127]
+        bits = self.prbs7[np.arange(edges[-1] + abs(shift) + 4) % self.prbs7.size]
         neighbour_a, neighbour_b = self.neighbours[dq]
         index = np.arange(bits.size)
         values = (self.level[preset]

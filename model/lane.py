@@ -299,7 +299,8 @@ def main():
 
     # block parameters and the codes the logic trains on the model
     started = clock.time()
-    params_path = model_bench.measure_blocks(settings, folder)
+    corner, _ = model_bench.environment()
+    params_path = model_bench.measure_blocks(corner, folder)
     from byte import load_params
     params = load_params(params_path)
     codes = model_bench.run_training(params_path, False, folder / "train_full")
@@ -326,8 +327,8 @@ def main():
     neighbour_a = measure.prbs(bits, **NEIGHBOUR_A)
     neighbour_b = measure.prbs(bits, **NEIGHBOUR_B)
     strobe = (np.arange(bits, dtype=np.int8) % 2 == 0).astype(np.int8)
-    model_sent = byte.sent_bits(compared[-1][1].first_bit + 16)
-    if not np.array_equal(model_sent[:bits], victim[:bits]):
+    model_sent = byte.sent_bits(compared[-1][1].first_bit + 15)
+    if not np.array_equal(model_sent, victim[:model_sent.size]):
         fail("the model's PRBS7 differs from the bits the lane sends")
 
     # kit models need HSPICE compatibility

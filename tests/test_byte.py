@@ -1,8 +1,6 @@
 """Byte model tests"""
 
-import copy
 import json
-import math
 import sys
 from pathlib import Path
 

@@ -39,10 +39,10 @@ xbias1 iref1 hi nbias_ctle1 nbias_dac1 nbias_rx1 vdd 0 bias
 xpad1 dq1 vddq 0 pad_esd
 xterm1 dq1 0 vterm term
 xctle1 dq1 vref1 outp1 outn1 {{PRESET}} {{HALF}} {{CAP}} nbias_ctle1 hi vdd 0 ctle
-xsep1 outp1 outn1 hi sep1 sepn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
-xsen1 outp1 outn1 hi sen1 senn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
-xsop1 outp1 outn1 hi sop1 sopn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
-xson1 outp1 outn1 hi son1 sonn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
+xsep1 outp1 outn1 0 sep1 sepn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
+xsen1 outp1 outn1 0 sen1 senn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
+xsop1 outp1 outn1 0 sop1 sopn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
+xson1 outp1 outn1 0 son1 sonn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
 
 * copy 2: neighbour b steps
 xdrv_v2 0 vdd_dram far_v2 vdd_dram vddq_dram 0 wdrv
@@ -67,16 +67,18 @@ xbias2 iref2 hi nbias_ctle2 nbias_dac2 nbias_rx2 vdd 0 bias
 xpad2 dq2 vddq 0 pad_esd
 xterm2 dq2 0 vterm term
 xctle2 dq2 vref2 outp2 outn2 {{PRESET}} {{HALF}} {{CAP}} nbias_ctle2 hi vdd 0 ctle
-xsep2 outp2 outn2 hi sep2 sepn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
-xsen2 outp2 outn2 hi sen2 senn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
-xsop2 outp2 outn2 hi sop2 sopn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
-xson2 outp2 outn2 hi son2 sonn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
+xsep2 outp2 outn2 0 sep2 sepn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
+xsen2 outp2 outn2 0 sen2 senn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
+xsop2 outp2 outn2 0 sop2 sopn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
+xson2 outp2 outn2 0 son2 sonn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
 
-.options klu
+* The operating point of the terminated pads takes gmin stepping a thousand iterations at the fast
+* corner, and source stepping a few hundred.
+.options klu gminsteps=0
 
 .control
 set filetype=binary
-save v(d_step) v(dq1) v(dq2) v(outp1) v(outn1) v(outp2) v(outn2) v(xsep1.cm) v(xsep2.cm)
+save v(d_step) v(dq1) v(dq2) v(outp1) v(outn1) v(outp2) v(outn2) v(xsep1.cm) v(xsep2.cm) v(xsep1.op) v(xsep1.on) v(xsep2.op) v(xsep2.on)
 tran 5p {{STOP}} 0 {{STEP}}
 write crosstalk.raw
 quit 0

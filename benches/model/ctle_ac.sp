@@ -28,12 +28,12 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
-* CTLE with four slicers held in evaluation
+* CTLE with four slicers held in reset
 xctle dq vref outp outn p2 p1 p0 half c4 c3 c2 c1 c0 nbias_ctle hi vdd 0 ctle
-xsep outp outn hi sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xsen outp outn hi sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xsop outp outn hi sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xson outp outn hi son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsep outp outn 0 sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsen outp outn 0 sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsop outp outn 0 sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xson outp outn 0 son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 
 .options klu
 

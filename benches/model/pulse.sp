@@ -40,23 +40,25 @@ riref vdd iref 1meg
 ciref vdd iref 1p
 xbias iref hi nbias_ctle nbias_dac nbias_rx vdd 0 bias
 
-* victim pad, termination, CTLE with its preset sources and four slicers held in evaluation
+* victim pad, termination, CTLE with its preset sources and four slicers held in reset
 xpad dq vddq 0 pad_esd
 xterm dq 0 vterm term
 vp2 p2 0 0
 vp1 p1 0 0
 vp0 p0 0 0
 xctle dq vref outp outn p2 p1 p0 {{HALF}} {{CAP}} nbias_ctle hi vdd 0 ctle
-xsep outp outn hi sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xsen outp outn hi sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xsop outp outn hi sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
-xson outp outn hi son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsep outp outn 0 sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsen outp outn 0 sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xsop outp outn 0 sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+xson outp outn 0 son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 
-.options klu
+* The operating point of the terminated pads takes gmin stepping a thousand iterations at the fast
+* corner, and source stepping a few hundred.
+.options klu gminsteps=0
 
 .control
 set filetype=binary
-save v(d_v) v(dq) v(outp) v(outn) v(xsep.cm)
+save v(d_v) v(dq) v(outp) v(outn) v(xsep.cm) v(xsep.op) v(xsep.on)
 {{RUNS}}
 quit 0
 .endc

@@ -34,22 +34,22 @@ module trim_top #(
     localparam logic [7:0] EVEN_BITS = 8'b1011_0010;
     localparam logic [7:0] ODD_BITS  = 8'b1010_0110;
 
-    logic       tick;
-    logic       reset_n;
-    logic       start;
-    logic       pass_valid;
-    logic [3:0] errors;
-    logic [3:0] busy;
-    logic [3:0] finished;
-    logic [3:0] failed;
+    logic        tick;
+    logic        reset_n;
+    logic        start;
+    logic        pass_valid;
+    logic [3:0]  errors;
+    logic [3:0]  busy;
+    logic [3:0]  finished;
+    logic [3:0]  failed;
     logic [31:0] code;
     logic [31:0] dac;
     logic [31:0] low;
     logic [31:0] high;
-    logic       even_bit;
-    logic       odd_bit;
-    logic       late;
-    int         windows;
+    logic        even_bit;
+    logic        odd_bit;
+    logic        late;
+    int          windows;
 
     // one search for each slicer, as the training sequencer sets it up
     for (genvar i = 0; i < 4; i++) begin : slicer

@@ -1,10 +1,10 @@
 # Block parameters
 
 `model/blocks.py` measures the parameters of the bit-level model on the transistor netlists of one corner and
-writes them to a JSON file. Every figure comes from an ngspice run of the schematic netlist through the
-decks under `benches/model/`, which the script fills with the corner's model header, the leaf netlist and the
-codes that earlier runs found. Nothing is taken from a table or a default: a run that fails, a value that is
-missing or out of its range, or a check that misses stops the script with a message and a non-zero exit.
+writes them to a JSON file. Every figure comes from an ngspice run of the schematic netlist through the decks
+under `benches/model/`, which the script fills with the corner's model header, the leaf netlist and the codes
+that earlier runs found. Nothing is taken from a table or a default: a run that fails, a value that is missing
+or out of its range, or a check that misses stops the script with a message and a non-zero exit.
 
 ## Running it
 
@@ -70,8 +70,9 @@ Times are in the unit that the key names, voltages at the slicer input are diffe
 | `dfe_sel.mux_ps` | ps | `demux_timing.sp` | selected slicer output to de or do |
 | `demux.word_delay_ps`, `demux.unstable_ps` | ps | `demux_timing.sp` | middle and width of the window after the loading clkf edge in which the 16 word bits change |
 | `demux.word_first_ps`, `demux.word_last_ps` | ps | `demux_timing.sp` | first and last word bit change after the loading clkf edge |
-| `demux.wclk_rx_delay_ps`, `demux.wclk_rx_lead_cycles` | ps, cycles | `demux_timing.sp` | wclk_rx rises this long after a clkf edge that comes this many strobe cycles before the load |
-| `demux.wclk_q_delay_ps`, `demux.wclk_q_lead_cycles`, `demux.wclk_q_source` | ps, cycles | `demux_timing.sp` | the same for wclk_q, and whether the netlist had it |
+| `demux.wclk_rx_delay_ps`, `demux.wclk_rx_lead_cycles` | ps, cycles | `demux_timing.sp` | wclk_rx rises this long after the last clkf rising edge before it, which comes this many strobe cycles before the loading edge |
+| `demux.wclk_rx_before_load_ps` | ps | `demux_timing.sp` | wclk_rx rising to the loading clkf edge, the same instant in one figure |
+| `demux.wclk_q_delay_ps`, `demux.wclk_q_lead_cycles`, `demux.wclk_q_before_load_ps`, `demux.wclk_q_source` | ps, cycles | `demux_timing.sp` | the same for wclk_q, and whether the netlist had it |
 | `demux.pipeline_bits` | bits | `demux_timing.sp` | bit 15 of a word is the bit decided this many bits before the even bit that the loading edge samples |
 | `demux.reset_first_load` | edge | `demux_timing.sp` | clkf rising edge after the release of rst_n that loads the first word, counting from 1 |
 | `slicer.trip_resolution_mv` | mV | `slicer_threshold.sp` | resolution of the trip point search |
@@ -81,33 +82,40 @@ Times are in the unit that the key names, voltages at the slicer input are diffe
 **Replica.** `replica_rc.sp` steps the word clock once up and once down through 50 Ω into replicas at codes 0,
 10, 21 and 31, with and without half. Each replica is timed while it charges from its rail, from the driver
 crossing vdd/2 to 63.2 % of its way to vdd, and the two replicas are averaged. A falling node is not timed,
-because an off bank unit below it clamps on its switch junction and adds its capacitance, which the loop's
-own swing does not do. The bank is linear in code, so the table between the measured codes is interpolated.
+because an off bank unit below it clamps on its switch junction and adds its capacitance, which the loop's own
+swing does not do. The bank is linear in code, so the table between the measured codes is interpolated.
 
 **Pulses.** `pulse.sp` drives the victim's `wdrv` once from zeros to a one with a 60 ps edge through the DQ
-channel with 1 pF pins into `pad_esd`, `term` and the CTLE loaded by four slicers held in evaluation, the
-neighbours ending on their own pads and terminations. VREF comes from the 1428.6 Ω and 3333.3 Ω divider with
-10 pF, and the CTLE and slicer DACs take their bias from the bias cell with IREF at 20 µA. The run starts from
-the operating point, which is the level after a long run of zeros. The pulse is the step response minus itself
-one bit later, over 12 ns. One deck runs four presets in turn.
+channel with 1 pF pins into `pad_esd`, `term` and the CTLE loaded by four slicers, the neighbours ending on
+their own pads and terminations. VREF comes from the 1428.6 Ω and 3333.3 Ω divider with 10 pF, and the CTLE and
+slicer DACs take their bias from the bias cell with IREF at 20 µA. The run starts from the operating point,
+which is the level after a long run of zeros. The pulse is the step response minus itself one bit later, over 12
+ns. One deck runs four presets in turn.
 
-The slicer input still moves by tens of millivolts after 12 ns, because the pad couples into VREF, which
-settles with its 10 ns time constant. Compare `ones_mv - level_mv` with `step_end_mv` to see how much of the
-step the record leaves out, and add it if your run holds long strings of equal bits.
+The slicers are held in reset. Held in evaluation, a slicer's balanced latch is also an operating point, and it
+resolves at a random instant of the transient with a kick of millivolts on the slicer input. Their larger input
+capacitance in evaluation changes the pulse by less than a millivolt at the typical corner. The runs use
+ngspice's default tolerances, which leave about a millivolt of Newton error on the slicer input while a driver
+switches elsewhere in the deck.
+
+The slicer input still moves by a few millivolts after 12 ns, as the channel's dielectric loss and VREF's 10
+ns time constant settle. Compare `ones_mv - level_mv` with `step_end_mv` to see how much of the step the record
+leaves out (2 to 5 mV at the typical corner), and add it if your run holds long strings of equal bits.
 
 **Crosstalk.** `crosstalk.sp` steps each neighbour alone in its own copy of the channel and receiver and records
-the victim pad. `ctle_ac.sp` gives the small-signal transfer from the pad to the slicer input for every preset in
-both modes, and the script applies it to the recorded pad voltage. The same receiver in `crosstalk.sp` (preset
-0, full speed) gives the crosstalk directly, and the script stops if the two differ by more than 10 % of the
-peak. Crosstalk at the pad is a few millivolts, so the CTLE is linear for it.
+the victim pad. `ctle_ac.sp` gives the small-signal transfer from the pad to the slicer input for every preset
+in both modes, and the script applies it to the recorded pad voltage. The same receiver in `crosstalk.sp`
+(preset 0, full speed) gives the crosstalk directly, and the script stops if the two differ by more than 10 % of
+the peak plus 0.3 mV from 100 ps before the crosstalk reaches the pad on. Crosstalk at the pad is a few
+millivolts, so the CTLE is linear for it.
 
 **Slicer.** `slicer_dac.sp` reads ap minus an at each code from the operating point. `slicer_threshold.sp`
 searches the trip points of the lane's four slicers at code 0 and of slicers at ±32, ±64, ±96 and ±127, driven
-from the CTLE output common mode through 400 Ω, from the first decision after reset. The difference between
-trip point and DAC voltage is interpolated in code between these codes, and `dac_mv` is the corrected DAC
-voltage minus the trip point at code 0. `slicer_timing.sp` steps the input across the clock edge and searches
-the instant at which the decision flips for steps of -18 to +2 mV, -10 to +10 mV and -2 to +18 mV about the
-trip point. For a linear sampler these are the 10 %, 50 % and 90 % points of its sampling function.
+from the CTLE output common mode through 400 Ω, from the first decision after reset. The difference between trip
+point and DAC voltage is interpolated in code between these codes, and `dac_mv` is the corrected DAC voltage
+minus the trip point at code 0. `slicer_timing.sp` steps the input across the clock edge and searches the
+instant at which the decision flips for steps of -18 to +2 mV, -10 to +10 mV and -2 to +18 mV about the trip
+point. For a linear sampler these are the 10 %, 50 % and 90 % points of its sampling function.
 
 At a corner the four offsets are the same systematic offset. In a run with mismatch the four instances of this
 deck draw their own mismatch, which is not that of the lane's slicers, because the deck holds other devices in
@@ -130,20 +138,25 @@ CTLE's supply current and the threshold voltage of slicers at codes +11 and +64 
 **Selection and demux.** `demux_timing.sp` runs `clk_buf` with the byte's load, `dfe_sel` in unrolled mode and
 the demux from a reset released in a low phase of clkf. The slicer outputs are a PRBS7 stream that changes at
 the slicer's clock to output after each clock edge. The script finds each word in the sent stream, which gives
-the pipeline, and times each word bit, wclk_rx and wclk_q against the clkf edges.
+the pipeline, and times each word bit, wclk_rx and wclk_q against the clkf edges. The word clocks are given
+against the last clkf rising edge before them, whatever edge launches them inside the demux, so at a fast corner
+the delay can come close to a strobe period and the lead grows by one. Use the lead and the delay together, or
+the time before the load.
 
 ## Run time
 
-The script runs 19 ngspice decks, at most `--jobs` at once, each in its own folder. The pulse decks take about
-half of the CPU time. See the report of the run for the times per corner.
+The script runs 15 ngspice decks, at most `--jobs` at once, each in its own folder, and the four pulse decks take
+about a third of the CPU time. On a machine shared with other work (load near nine on eight cores), a run with
+two ngspice at once took 246 s at the slow corner, 252 s at typical and 249 s at fast, with 340 to 370 s of
+ngspice CPU time.
 
 # Byte model
 
 `byte.py` runs a byte of eight DQ slices on one strobe, bit by bit, one word clock period for each call of
-`cycle()`. Every circuit figure comes from the corner's parameter file described above. The cocotb bench of
-the logic drives it, `longrun.py` runs a million bits on each DQ at the trained codes, `link.py` computes the
-read latency and the idle exit event by event, and `model_bench.py` is the `model` command bench that runs all
-of them at a corner.
+`cycle()`. Every circuit figure comes from the corner's parameter file described above. The cocotb bench of the
+logic drives it, `longrun.py` runs a million bits on each DQ at the trained codes, `link.py` computes the read
+latency and the idle exit event by event, and `model_bench.py` is the `model` command bench that runs all of
+them at a corner.
 
 ## Use
 
@@ -168,33 +181,33 @@ finite number, falling DAC codes or an even `pipeline_bits`.
 | `wclk_rise_ns` | 2.5 | first rising word clock edge at phase 0, so that edge n lies at `wclk_rise_ns + phase·T/16 + n·T` |
 | `reset_dly` | None | strobe delay code in force at DQ 0's reset release, or the code of that cycle when None |
 
-The defaults are the timing of the transistor lane, so DQ 0 at phase 0 loads the same words at the same
-instants as the lane does with the same codes.
+The defaults are the timing of the transistor lane, so DQ 0 at phase 0 loads the same words at the same instants
+as the lane does with the same codes.
 
 `cycle()` takes the logic's outputs of one rising word clock edge and returns, for each DQ, the word that the
 demux loads in that period (`word`, bit 0 first in time), the instant after the period's rising edge at which
 the outputs change (`change_ns`) and the half-width of the window in which the 16 bits settle (`unstable_ns`),
 the rising edges of `wclk_rx` and `wclk_q` in the period, the index of the sent bit that landed in bit 0
-(`first_bit`, −1 for garbage) and `loaded`, which is False in the one period that a slip leaves without a
-load. Compare a received word with `byte.sent_word(first_bit)`. `byte.save_trace(path)` writes the controls
-and words of every cycle for `plot_training.py`.
+(`first_bit`, −1 for garbage) and `loaded`, which is False in the one period that a slip leaves without a load.
+Compare a received word with `byte.sent_word(first_bit)`. `byte.save_trace(path)` writes the controls and words
+of every cycle for `plot_training.py`.
 
 ## Slicer input and decisions
 
 Bit k leaves the DRAM at `strobe_start + k·UI`. The slicer input of a DQ is its preset's zero level plus the
 victim's single-bit pulse for every bit sent, plus the crosstalk pulses of two neighbours that run their own
-PRBS9 and PRBS11 (DQ 0 uses the lane's neighbour patterns). The DQS edge of strobe bit k launches a slicer
-clock edge at `k·UI + flight_ps + insertion_ps + dly_ps[dly]` after the DRAM's start of bit 0 (clkb takes
+PRBS9 and PRBS11 (DQ 0 uses the lane's neighbour patterns). The DQS edge of strobe bit k launches a slicer clock
+edge at `k·UI + flight_ps + insertion_ps + dly_ps[dly]` after the DRAM's start of bit 0 (clkb takes
 `insertion_clkb_ps`, half mode takes the `_half` keys, and `clk_from = "fall"` adds one UI), and the slicer
-samples `slicer.sampling_ps` later, plus the DQ's skew. clk takes the even strobe bits and clkb the odd ones.
-A decision carries the sent bit whose pulse is largest at that instant (the cursor). With the typical
-parameters the strobe path is about three UI slower than the data path, so each clock edge samples the bit
-sent three UI after its own strobe bit.
+samples `slicer.sampling_ps` later, plus the DQ's skew. clk takes the even strobe bits and clkb the odd ones. A
+decision carries the sent bit whose pulse is largest at that instant (the cursor). With the typical parameters
+the strobe path is about three UI slower than the data path, so each clock edge samples the bit sent three UI
+after its own strobe bit.
 
-Each DQ has a skew drawn uniformly within ±25 ps and four slicer offsets of 8 mV sigma. DQ 0 has no skew
-and takes the lane's own offsets from `slicer.offsets_mv`. A slicer decides 1 when its input exceeds the DAC
-voltage of its code, interpolated in `dac_codes` and `dac_mv`, plus its offset. With `force` 00 the p slicer of
-a phase decides after a 1 and the n slicer after a 0. 01 and 11 always use the p slicers and 10 the n slicers.
+Each DQ has a skew drawn uniformly within ±25 ps and four slicer offsets of 8 mV sigma. DQ 0 has no skew and
+takes the lane's own offsets from `slicer.offsets_mv`. A slicer decides 1 when its input exceeds the DAC voltage
+of its code, interpolated in `dac_codes` and `dac_mv`, plus its offset. With `force` 00 the p slicer of a phase
+decides after a 1 and the n slicer after a 0. 01 and 11 always use the p slicers and 10 the n slicers.
 
 The pulses exist only at the bank code they were taken at (`pulse.*.cap`). When `ctle_cap` lies more than two
 codes from it, or `half` disagrees with the model, the slicer input is invalid, and so is every sample until
@@ -202,21 +215,21 @@ codes from it, or `half` disagrees with the model, the slicer input is invalid, 
 
 ## Demux
 
-The model follows the demux structure. clk shifts both 1:8 chains. Chain a takes the even decision retimed
-on clkb and chain b the odd decision. With swap, chain a takes the odd decision of the cycle before and chain
-b the even one, which moves the word one bit earlier. The divide-by-8 counts clkf edges, which never stop.
-The load on clkf rising edge M holds the bits that the clock edges sampled from 2M − 15 − `pipeline_bits` to
-2M − `pipeline_bits`.
+The model follows the demux structure. clk shifts both 1:8 chains. Chain a takes the even decision retimed on
+clkb and chain b the odd decision. With swap, chain a takes the odd decision of the cycle before and chain b the
+even one, which moves the word one bit earlier. The divide-by-8 counts clkf edges, which never stop. The load on
+clkf rising edge M holds the bits that the clock edges sampled from 2M − 15 − `pipeline_bits` to 2M −
+`pipeline_bits`.
 
 The ring steps on clkf falling edges, and `reset_first_load` counts clkf rising edges after a release in a low
 phase of clkf. DQ 0 therefore loads first on the rising edge that follows `reset_first_load − 1` falling edges
 after its release, whatever the phase of the release. The other seven DQs start at a divider phase drawn from
 the seed. `wclk_rx` and `wclk_q` rise at their delays after the clkf edges that lie their lead cycles before the
-load, and the outputs change `word_delay_ps` after the load edge. A rising slip drops the divider clock two
-clkf edges later (`demux.slip_delay_edges`), so every later load is one strobe cycle, two bits, later.
+load, and the outputs change `word_delay_ps` after the load edge. A rising slip drops the divider clock two clkf
+edges later (`demux.slip_delay_edges`), so every later load is one strobe cycle, two bits, later.
 
-A word is garbage (`first_bit` −1, random bits) when any bit was decided on an invalid input, a bit is
-missing because the slicer clocks were stopped, or the bits are not consecutive, as during a swap change.
+A word is garbage (`first_bit` −1, random bits) when any bit was decided on an invalid input, a bit is missing
+because the slicer clocks were stopped, or the bits are not consecutive, as during a swap change.
 
 ## Idle
 
@@ -232,11 +245,11 @@ threshold, which lowers the lock.
 
 ## Long runs, latency and idle exit
 
-`longrun.py` runs 10^6 bits of PRBS15 on every DQ at the trained codes with 2 mV rms noise and 10 ps rms
-jitter, seeded. The slicer input of each stream is one period of a circular convolution of the bits with the
-pulse sampled at the trained instant, and each bit's jitter enters through the pulse's first and second
-derivatives. The unrolled DFE is resolved without a loop. The error count is an estimate under these
-assumptions, over the bits counted.
+`longrun.py` runs 10^6 bits of PRBS15 on every DQ at the trained codes with 2 mV rms noise and 10 ps rms jitter,
+seeded. The slicer input of each stream is one period of a circular convolution of the bits with the pulse
+sampled at the trained instant, and each bit's jitter enters through the pulse's first and second derivatives.
+The unrolled DFE is resolved without a loop. The error count is an estimate under these assumptions, over the
+bits counted.
 
 `link.py` aligns the byte at each of the sixteen word clock phases the way training does, by slips and swap
 until every word starts on a DRAM word. It then follows one word from the pad to `rx_word`, and runs an idle
@@ -265,20 +278,20 @@ edge. The worst of the sixteen phases is reported at both rates.
 | `record_dc_error_mv` | step at the end of the pulse record less the settled step, at the trained preset |
 | `reset_load_moves` | 1 when the trained delay code moves DQ 0's first load after reset against code 0 |
 
-Other scripts use its steps: `prepare(settings, folder)` returns the parameters and the codes trained at
-both rates, and `evaluate(params, codes_full, codes_half)` returns the figures. Progress goes to stderr, and
-the output of the block runs and the trainings goes to `blocks.log` and `train.log`.
+Other scripts use its steps: `prepare(settings, folder)` returns the parameters and the codes trained at both
+rates, and `evaluate(params, codes_full, codes_half)` returns the figures. Progress goes to stderr, and the
+output of the block runs and the trainings goes to `blocks.log` and `train.log`.
 
 The logic resets the strobe delay to code 0, so during training DQ 0's divider phase is set at code 0. When
 `reset_load_moves` is 1, a lane that applies the trained code before its demux reset is released loads every
-word two bits away from the training, so hold the delay at code 0 until after the release.
-`link.replay()` gives the words of every cycle with the trained codes and slips pulsed in the cycles you give.
-The lane folds its eye at the clock crossings, so compare it with `byte.eye(codes, shift_ns=-byte.sampling_shift)`,
-which moves the model's instant back from the middle of the slicer's aperture to the clock edge.
+word two bits away from the training, so hold the delay at code 0 until after the release. `link.replay()` gives
+the words of every cycle with the trained codes and slips pulsed in the cycles you give. The lane folds its eye
+at the clock crossings, so compare it with `byte.eye(codes, shift_ns=-byte.sampling_shift)`, which moves the
+model's instant back from the middle of the slicer's aperture to the clock edge.
 
-The pulse records end before the slowest part of the step has settled. Superposed pulses then place the
-average slicer input about half of `record_dc_error_mv` away from the transistors, and the thresholds trained
-on the model carry that shift into the lane.
+The pulse records end before the slowest part of the step has settled. Superposed pulses then place the average
+slicer input about half of `record_dc_error_mv` away from the transistors, and the thresholds trained on the
+model carry that shift into the lane.
 
 `plot_margin.py` draws the eye and the estimated error rate of every DQ over the strobe delay codes.
 `plot_training.py` draws the codes that the logic drove, cycle by cycle, from the trace that training saves.
