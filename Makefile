@@ -51,20 +51,21 @@ tune-duty: build/cells/replica.spice rtl
 	signoff sim signoff/slice.toml tune --corner typical --at wclk_duty=0.495,0.505 --at comparator_offset=0.01 --out build/signoff/tune-duty
 
 # each block's shortest bench at the crossed corners, outside CI (recorded, failures too)
-CROSSED_SLOW_COLD := slow_cold,fast_hot_low,slow_fets_fast_passives_cold
+CROSSED_COMMON := slow_cold,fast_hot_low,slow_fets_fast_passives_cold
 CROSSED := channel:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
 	pad_esd:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
 	term:slow_cold,fast_hot_low,slow_fets_fast_passives_cold_high,fast_fets_slow_passives_hot_low \
 	wdrv:slow_cold,fast_hot_low,slow_fets_fast_passives_cold_high,fast_fets_slow_passives_hot_low \
 	ctle:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
 	ctle_saturation:slow_cold,fast_hot_low,slow_fets_fast_passives_hot,fast_fets_slow_passives_hot_low \
-	slicer:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low \
-	dfe_sel:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
-	strobe:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
-	strobe_dly:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
-	demux:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_cold \
-	tune:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low \
-	bias:$(CROSSED_SLOW_COLD),fast_fets_slow_passives_hot_low
+	slicer:$(CROSSED_COMMON),fast_fets_slow_passives_hot_low \
+	slicer_dac:$(CROSSED_COMMON),fast_fets_slow_passives_hot_low \
+	dfe_sel:$(CROSSED_COMMON),fast_fets_slow_passives_cold \
+	strobe_path:$(CROSSED_COMMON),fast_fets_slow_passives_cold \
+	strobe_dly:$(CROSSED_COMMON),fast_fets_slow_passives_cold \
+	demux:$(CROSSED_COMMON),fast_fets_slow_passives_cold \
+	tune:$(CROSSED_COMMON),fast_fets_slow_passives_hot_low \
+	bias:$(CROSSED_COMMON),fast_fets_slow_passives_hot_low
 
 .PHONY: crossed
 crossed: all

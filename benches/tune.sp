@@ -35,9 +35,9 @@ ioff 0 xrep.vhi {comparator_offset/15k}
 * counter in d_cosim, clocked by the word clock at the replica's pin
 abridge_in [wclk rst en up_rise up_fall load] [d_clk d_rst d_en d_rise d_fall d_load] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-acounter [d_clk d_rst d_en d_rise d_fall d_load] [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail] tune_ctrl
+acounter [d_clk d_rst d_en d_rise d_fall d_load] [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail d_done d_rise4 d_rise3 d_rise2 d_rise1 d_rise0 d_fall4 d_fall3 d_fall2 d_fall1 d_fall0 d_pressed1 d_pressed0] tune_ctrl
 .model tune_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tune_ctrl.vvp"] delay=100p
-abridge_out [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail] [cap4 cap3 cap2 cap1 cap0 code4 code3 code2 code1 code0 fail] bridge_out
+abridge_out [d_cap4 d_cap3 d_cap2 d_cap1 d_cap0 d_code4 d_code3 d_code2 d_code1 d_code0 d_fail d_done d_rise4 d_rise3 d_rise2 d_rise1 d_rise0 d_fall4 d_fall3 d_fall2 d_fall1 d_fall0 d_pressed1 d_pressed0] [cap4 cap3 cap2 cap1 cap0 code4 code3 code2 code1 code0 fail done rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0 pressed1 pressed0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 .control

@@ -158,6 +158,8 @@ module trim_top #(
             data     = even_bit;
             #(SETTLE_NS);
             run_clocks(WARM + COUNT, WARM, WARM + COUNT - 1, 1'b0);
+            $display("trim: probe %0d codes %0d %0d %0d %0d errors %b", windows + 1,
+                     $signed(code[7:0]), $signed(code[15:8]), $signed(code[23:16]), $signed(code[31:24]), errors);
             pass_valid = 1'b1;
             step_search();
             pass_valid = 1'b0;
@@ -168,7 +170,7 @@ module trim_top #(
         for (int i = 0; i < 4; i++)
             $display("trim: slicer %0d passing codes %0d to %0d, code %0d, fail %0d",
                      i, $signed(low[i*8 +: 8]), $signed(high[i*8 +: 8]), $signed(code[i*8 +: 8]), failed[i]);
-        $display("trim: %0d windows, searches done at %0.1f ns", windows, $realtime);
+        $display("trim: %0d probes, searches done at %0.1f ns", windows, $realtime);
 
         // Hold the found codes and the low level for the ramp
         if ($realtime > MEASURE_NS) begin

@@ -9,50 +9,66 @@ the word clock, are compared against ±α·VDD at the end of each half period, a
 moves the MIM banks of the replicas and the CTLE until RC = (T/2)/ln((1+α)/(1−α)) = 4.55 ns.
 
 ```
-DQ pad -> pad_esd -> term -> ctle --(outp/outn)--> 4 x slicer -> dfe_sel -> demux -> word[15:0] --> logic
-             VREF ------------^   ^preset,half,cap      ^thr x4      ^force      ^slip,swap   (word clock)
-DQS/DQS# -> pad_esd x2 -> term x2 -> strobe_rx -> strobe_dly -> clk_buf --clk/clkb/clkf--> 8 slices
+DQ pad -> pad_esd -> term -> ctle --(outp/outn)--> 4 x slicer -> dfe_sel -> demux -> word[15:0], wclk_rx, wclk_q --> logic
+             VREF ------------^   ^preset,half,cap      ^thr x4      ^force      ^slip,swap                 (word clock)
+DQS/DQS# -> pad_esd x2 -> term x2 -> strobe_rx -> strobe_dly -> clk_buf --clk/clkb (gated), clkf (free)--> 8 slices
                                                   ^dly,half     ^en (retimed on the strobe)
-word clock -> replica (2 RC replicas, 2 clocked comparators) -> up_rise, up_fall --> tune counter -> cap[4:0]
-IREF -> bias -> CTLE tail, slicer DACs, strobe_rx
+word clock -> replica (2 RC replicas, 2 clocked comparators) -> up_rise, up_fall --> tune_ctrl (logic) -> cap[4:0]
+IREF -> bias (en gates the CTLE and DAC tails) -> nbias_ctle, nbias_dac, nbias_rx
 ```
+
+The training logic (`rtl/`, described in `doc/logic.md`) serves one byte of eight DQ slices. It tunes the
+replica loop, searches the strobe delay and the CTLE preset, trims the four thresholds of every DQ in its
+conditioned eye, aligns each DQ's words by slip and swap in the demux, and captures the byte on one word-clock
+edge. The bit-level model (`model/`) runs a byte of eight slices on parameters that it measures from the
+transistor netlists of the corner, and the logic is trained against it in Icarus through cocotb. The
+transistor lane then runs on the codes that this training found.
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in ngspice with the SKY130
-models; none is from a drawn layout yet, and the model rows wait for the bit-level model. The run that
-made each figure is named beside it: "CI" is `signoff run signoff/slice.toml` inside `bash .ci/run`.
+The run that made each figure is named beside it. "Lane run" is `signoff sim signoff/slice.toml lane
+--corner X` (blocks measured, logic trained on the model, then the transistor lane on the trained codes),
+"model run" the `model` bench of the same configuration, and "CI" `signoff run signoff/slice.toml` inside
+`bash .ci/run`. Schematic figures come from ngspice with the SKY130 models on the schematic netlists. No
+figure comes from a drawn layout yet.
 
 | Row | Limit | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, transistor lane (prbs_typical, prbs_every_corner) | 0 | 0 of 144 bits | 73 of 144 | 73 of 144 | schematic, CI; at slow and fast every word is one bit off the fixed alignment |
-| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, CI |
-| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 453 mV | 489 mV | 359 mV | schematic, CI, 208 sampling instants each |
-| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.0 | 2.7 | 3.4 | schematic, CI, over the 144 compared bits |
-| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.535 | 4.541 | 4.524 | schematic, CI, counter in d_cosim |
-| Tuned replica RC, 50 MHz, legs doubled (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.239 | 9.133 | 9.115 | schematic, CI, counter in d_cosim |
-| CTLE boost at 800 MHz, lowest and highest preset (ctle_boost_*) | ≤ 1 dB, ≥ 6 dB at slow | 0.48, 7.26 | 0.79, 7.25 | 0.35, 7.17 | schematic, four slicers as load; slow from CI, typical and fast from `signoff sim signoff/slice.toml ctle` |
-| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.04 | 5.04 | 5.04 | channel model with pad and DRAM pin, CI |
-| Write pull-down and pull-up at VDDQ/2 (write_*) | 30 to 50 Ω | 38.0, 37.6 | 47.5, 46.1 | 31.5, 31.6 | schematic, CI |
-| Demux word order, swap, slip, idle (own rows) | 0 bits | 0 | 0 | 0 | schematic, CI |
-| Model rows, trim, logic and flow | | | | | not built yet, listed in `signoff/pending` |
+| PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, lane run; words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
+| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, lane run |
+| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 487.8 mV | 445.1 mV | 461.7 mV | schematic, lane run, 167 sampling edges |
+| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 9.1 % (532.1 mV) | 20.4 % (536.0 mV), missed | 10.5 % (510.0 mV) | model against schematic, lane run |
+| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 2.96 | 2.63 | 3.37 | schematic, lane run, over the compared words |
+| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | | model with transistor delays, model run; half speed 47.9 and 49.1 ns |
+| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | | model with transistor settling, model run; listed in `signoff/pending` |
+| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, model run |
+| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.535 | | | schematic, `signoff sim ... tune`, tuning control in d_cosim |
+| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.003 | | | schematic, same run |
+| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json` |
+| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, `signoff sim ... channel` |
+| Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, `signoff sim ... demux` |
+| Trim residual, logic flow and the rows of the drawn CTLE | | | | | not built yet, listed in `signoff/pending` |
 
-The lane carried PRBS7 through the pads and the channel with the replica loop clocked, the DFE selection
-unrolled (thresholds ±27 mV) and the codes of `benches/lane_codes.toml`. A short run proves no low
-error rate: 144 compared bits show only that this lane works at these codes. ngspice devices are silent
-in a transient, so no noise is in these figures.
+Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
+and ngspice devices are silent in a transient. Error rates from the model are estimates that assume 2 mV rms
+noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at every corner, and its figures
+are the ones that gate.
 
-`make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
-comparator thresholds raised by 9.7 mV. Both runs lock at code 12, with RC of 4.421 and 4.422 ns
-(schematic), because the loop takes one decision from each half period.
-
-The eye below is folded from the slicer input of the typical lane run of `signoff sim signoff/slice.toml
-lane --corner typical` (schematic, 206 UI after settling) by `model/plot_eye.py`; the loss plot is drawn
-by `channel/plot_loss.py` from an ac run of the channel model with pad and DRAM pin.
+The eyes below are folded from the slicer input of the typical and slow lane runs (schematic, every edge
+after the last slip) by `model/plot_eye.py`, which aligns the folded bits on their own. The training trace is
+drawn by `model/plot_training.py` from the typical training that the lane run made. The loss plot is drawn by
+`channel/plot_loss.py` from an ac run of the channel model with pad and DRAM pin.
 
 ![Eye at the slicer input, typical corner](doc/plots/eye_typical.png)
+![Eye at the slicer input, slow corner](doc/plots/eye_slow.png)
+![Training on the model, typical corner](doc/plots/training_typical.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
+`make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
+comparator thresholds raised by 9.7 mV. Its last recorded run was made with the counter that summed both
+decisions; the tuning control that locks on each comparator in turn has not been run there yet.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are recorded
+in `doc/crossed_corners.md` and run with `make crossed`, outside CI.
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. Every row that is not met yet, and
 every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
@@ -60,12 +76,14 @@ every part of the specification that is not built yet, is listed in `signoff/pen
 ## Getting started
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its XSPICE code models and `d_cosim`,
-xschem, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. Both commands below install the Python packages they import (numpy, matplotlib,
-pytest) and build everything from source first:
+xschem, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. The commands below
+install the Python packages they import (numpy, scipy, matplotlib, pytest, cocotb) and build everything from
+source first:
 
 ```
-make lane     # netlists the cells and runs the transistor lane at the typical corner
-make test     # netlists the cells and runs the tests
+make lane     # measures the blocks, trains the logic on the model, runs the transistor lane at typical
+make logic    # runs the logic's closed-loop cases and its reset test
+make test     # runs the tests
 ```
 
 `make signoff` runs every bench at every corner and judges the figures, as CI does with `bash .ci/run`.
@@ -75,12 +93,13 @@ A single bench runs at one corner with `signoff sim signoff/slice.toml BENCH --c
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells, one block a sheet, with symbols; `cells/gen/` holds the scripts that draw all sheets but `pad_esd` |
+| `cells/` | xschem leaf cells, one block a sheet, with symbols; the demux's parts under `cells/demux/` |
 | `spice/` | hand-written levels above the leaves (`dq_slice`, `strobe_path`, `lane`, the clock load of one slice) |
 | `channel/` | board, package and pin models and their generator |
-| `benches/` | ngspice decks and the lane's fixed codes |
-| `rtl/` | SystemVerilog (the tuning counter) |
-| `model/` | the lane script and its measurement code |
-| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending` |
-| `doc/` | design review, design notes, plots |
-| `tests/` | pytest for the measurement code, planted faults |
+| `benches/` | ngspice decks; `benches/model/` for the model's block parameters, `benches/crossed/` for the crossed corners, `benches/trim/` for the trim bench's search driver |
+| `rtl/` | SystemVerilog of the byte logic |
+| `tb/` | cocotb bench of the logic around the model, its training entry point, the Icarus reset test |
+| `model/` | the byte model, block measurements, latency and idle exit, long runs, the `model` and `lane` scripts, plots |
+| `signoff/` | `slice.toml`, the locked `slice.limits.toml` and `ctle.limits.toml`, `pending` |
+| `doc/` | logic guide, design review, crossed corners, design notes, plots |
+| `tests/` | pytest for the measurement and model code, planted faults |

@@ -1,0 +1,193 @@
+# Crossed corners
+
+The three locked corners of the specification pair slow transistors with a hot die, a low supply and high passives (slow), and fast transistors with a cold die, a high supply and low passives (fast). The supply range (1.8 V ±5 %) and the temperature range (−20 to 105 °C) allow the other crossings as well: slow transistors on a cold die, fast transistors on a hot die at a low supply, and passives that lean against the transistors. This document records one run of each block's shortest bench at those crossings. The locked corners, their rows and `signoff/slice.toml` are unchanged, and none of these runs takes part in CI.
+
+Every figure below comes from the schematic netlists in `build/cells` (no layout), simulated in ngspice 45 with the SKY130 models through `signoff sim`. No mismatch sample was run, and ngspice devices are silent in a transient.
+
+## Running the crossings
+
+The configuration `benches/crossed/crossed.toml` (kind models) holds the crossed corners, the benches and the rows. It sits outside `signoff/` because CI runs every configuration there. Run everything with
+
+```
+make crossed
+```
+
+which builds the cells and the logic first (`make all`) and then runs each bench at its crossings with `signoff sim benches/crossed/crossed.toml BENCH --corner A,B,C,D`, writing to `build/signoff/crossed/BENCH`. The target runs every bench before it fails, and it fails while any row is missed. To run one bench at one crossing, use
+
+```
+signoff sim benches/crossed/crossed.toml slicer --corner slow_cold
+```
+
+Note that `--corner` replaces the corners of each row, so a row that the architecture holds at the slow transistors only (clock to output, mux and latch delay, delay step) or at the fast transistors only (delay range) is judged at every crossing that you name. Read those rows only at their own transistor corner. Expect about 200 CPU-minutes for the whole target on a loaded machine, most of it in `strobe_dly`, `demux`, `strobe_path` and `tune`.
+
+## Corners
+
+| Corner | Transistors | Supply | Temperature | Res and cap |
+|---|---|---|---|---|
+| `slow_cold` | ss | 1.71 V | −20 °C | high |
+| `fast_hot_low` | ff | 1.71 V | 105 °C | low |
+| `slow_fets_fast_passives_hot` | ss | 1.71 V | 105 °C | low |
+| `slow_fets_fast_passives_cold` | ss | 1.71 V | −20 °C | low |
+| `slow_fets_fast_passives_cold_high` | ss | 1.89 V | −20 °C | low |
+| `fast_fets_slow_passives_cold` | ff | 1.89 V | −20 °C | high |
+| `fast_fets_slow_passives_hot_low` | ff | 1.71 V | 105 °C | high |
+
+VDDQ equals the supply at every corner.
+
+## Passives against transistors
+
+For the two crossings of passives against transistors, the supply and temperature are chosen for each block as the worse of its cases. Where the bench is short, both cases were run and the table gives the pair, the chosen case first. Elsewhere the choice follows from the pure crossings against the locked corners, as the reason says.
+
+| Block | ss, res and cap low | ff, res and cap high | Reason |
+|---|---|---|---|
+| channel, pad_esd | 1.71 V, 105 °C | 1.71 V, 105 °C | The clamp junctions grow with temperature and with less reverse bias. Pad 205.1 fF against 198.5 fF (ss), 201.4 fF against 195.7 fF (ff). |
+| term | 1.89 V, −20 °C | 1.71 V, 105 °C | The lowest resistance comes with the strongest switch and the poly's positive temperature coefficient, the highest with the opposite. 51.5 Ω against 57.8 Ω (ss), 72.5 Ω against 64.8 Ω (ff). |
+| wdrv | 1.89 V, −20 °C | 1.71 V, 105 °C | As for term. 32.3 Ω against 36.7 Ω (ss), 46.5 Ω against 40.0 Ω (ff). |
+| ctle, ctle_saturation | 1.71 V, 105 °C | 1.71 V, 105 °C | Low thresholds and a low supply leave the least drain headroom. Saturation margin −23.1 mV against +16.9 mV (ss), −138.4 mV against −90.8 mV (ff). Lowest preset's boost 0.97 dB against 0.52 dB (ss). The DC gain is a shade lower in the other case (0.403 against 0.405 at ss, 0.414 against 0.412 at ff), both above 0.4. |
+| slicer | 1.71 V, −20 °C | 1.71 V, 105 °C | At 1.71 V the ss latch is slower cold (325 ps at `slow_cold` against 284 ps at the locked slow corner in the slicer design note, Results), and the DAC current is lowest cold. The DAC step grows with temperature. |
+| dfe_sel, demux | 1.71 V, −20 °C | 1.89 V, −20 °C | At 1.71 V the ss gates are slower cold (mux and latch 184 ps at `slow_cold` against 176 ps at the locked slow corner in the note dfe_sel mux and latch too slow, Fix). Neither cell has resistors or MIM, so the passives do not move them. The ff case is the fastest, for hold races. |
+| strobe_rx, strobe_dly, clk_buf | 1.71 V, −20 °C | 1.89 V, −20 °C | The delay range is shortest where the gates are fastest (872 ps against 998 ps at `fast_hot_low`). The ss case follows the slicer and dfe_sel. For the delay step alone the hot case is slightly worse (about 9 ps at the locked slow corner in the note strobe_dly range too large and lost pulses at code 127, Fix, against 8.69 ps at −20 °C), and both are under half of the 20 ps budget, so it was not run hot. |
+| replica (tune) | 1.71 V, −20 °C | 1.71 V, 105 °C | res_high_po rises with temperature, so the smallest RC is cold and the largest hot, and the low supply slows the comparators and weakens the drivers. |
+| bias | 1.71 V, −20 °C | 1.71 V, 105 °C | The DAC wake is slowest where the code current is lowest (190.7 ns at `slow_cold` against 184 ns at the locked slow corner in the note Slicer DAC wake after idle, Symptom). At ff the hot case has the least current. |
+
+## Rows
+
+The rows with a specification name take their limits from the locked limits file. The others are this configuration's own rows, from the block budgets of the architecture (Blocks).
+
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| channel_loss | `channel.loss_db` | 4.5 to 6 dB | specification |
+| pad_capacitance | `pad_esd.cpad_fF` | ≤ 200 fF | pad_esd budget |
+| termination_lowest, termination_highest | `term.r_term_min_ohm`, `term.r_term_max_ohm` | 49.8 to 75 Ω (60 Ω −17 % to +25 %) | term budget |
+| write_pulldown, write_pullup | `wdrv.r_pulldown_ohm`, `wdrv.r_pullup_ohm` | 30 to 50 Ω | specification |
+| ctle_boost_lowest, ctle_boost_highest | `ctle.boost_min_db`, `ctle.boost_max_db` | ≤ 1 dB, ≥ 6 dB | specification (held here at every crossing) |
+| ctle_dc_gain_lowest, ctle_dc_gain_highest | `ctle.dc_gain_min`, `ctle.dc_gain_max` | 0.4 to 1.0 | ctle budget |
+| ctle_input_saturation | `ctle_saturation.margin_mv` | ≥ 0 mV | ctle budget |
+| slicer_clock_to_output | `slicer.clk_to_q_worst` | ≤ 300 ps, slow transistors | slicer budget |
+| slicer_dac_range, slicer_dac_step, slicer_dac_order | `slicer.dac_range_mv`, `slicer.dac_step_mv`, `slicer.dac_sampled_monotonic` | ≥ 200 mV, ≤ 4 mV, 1 | slicer budget |
+| dfe_mux_latch, dfe_loop_margin | `dfe_sel.mux_latch_ps`, `dfe_sel.loop_margin_ps` | ≤ 200 ps, ≥ 100 ps, slow transistors | dfe_sel budget |
+| dfe_unrolled_errors, dfe_force01_errors, dfe_force10_errors, dfe_force11_errors | `dfe_sel.force00_errors` and the three forced runs | 0 | dfe_sel function |
+| strobe_duty_error | `strobe_path.duty_rx` | −20 to 20 ps | strobe_rx budget |
+| strobe_parked_vddq, strobe_parked_common_mode | `strobe_path.park_vddq_edges`, `strobe_path.park_cm_edges` | 0 | strobe_rx budget |
+| strobe_delay_range_full, strobe_delay_range_half | `strobe_path.range_full`, `strobe_path.range_half` | ≥ 687.5 ps, ≥ 1375 ps, fast transistors | strobe_dly budget |
+| strobe_delay_step, strobe_delay_order | `strobe_dly.sweep_step_max`, `strobe_dly.sweep_nonmonotonic` | ≤ 20 ps at slow transistors, 0 | strobe_dly budget |
+| clock_skew | `strobe_path.skew` | ≤ 10 ps | clk_buf budget |
+| demux_word_order, demux_swap_shift, demux_slip_shift, demux_idle_alignment | `demux.swap0_errors`, `demux.swap1_errors`, `demux.slip_errors`, `demux.idle_errors` | 0 | the demux rows of `signoff/slice.toml` |
+| demux_word_valid | `demux.word_valid_ns` | ≥ 8 ns | demux budget |
+| demux_wclk_q | `demux.wclk_q_errors` | 0 | demux budget |
+| replica_rc, replica_rc_half_speed | `tune.rc_ns`, `tune.rc_half_ns` | 4.186 to 4.914 ns, 8.372 to 9.828 ns | specification |
+| replica_calibration | `tune.calibration_fail` | 0 | replica function |
+| bias_wake | `bias.wake_ns` | ≤ 30 ns | bias budget |
+
+The CTLE's input pair has no bench of its own in the project, so `benches/crossed/ctle_saturation.sp` sweeps the pad from 0.72 V to VDDQ at each preset (and at presets 0 and 7 in half mode) and prints the least drain-source voltage above the saturation voltage of both input devices. The strobe rows read `benches/crossed/strobe.sp`, a copy of the strobe path testbench whose gating check starts after the enable flops have been clocked (see Failures). The demux_wclk_q row was added after the demux runs at `slow_cold`, `fast_hot_low` and `slow_fets_fast_passives_cold`, so there its figure is read from the same run logs and was not judged by the command.
+
+## Results
+
+Run times are wall-clock seconds on a shared eight-core machine, one ngspice process for each run. Runs marked as extra cases are the second case of a crossing of passives against transistors (see above), run to choose between the two. The bench `strobe` is the strobe path testbench as it stands (`benches/strobe.sp`), and `strobe_path` is its copy in `benches/crossed/`. A void run gave no value that the command counts. The slicer runs used the slicer design bench with its threshold search within 100 mV of code × 2.4 mV, and the slicer sheet of 2026-12-20 23:48.
+
+| Bench | Crossing | Figures | Verdict | Run time (s) |
+|---|---|---|---|---|
+| bias | `slow_cold` | wake 190.7 ns | missed: wake | 165 |
+| bias | `fast_hot_low` | wake 144.8 ns | missed: wake | 149 |
+| bias | `slow_fets_fast_passives_cold` | wake 190.0 ns | missed: wake | 136 |
+| bias | `fast_fets_slow_passives_hot_low` | wake 145.6 ns | missed: wake | 226 |
+| channel | `slow_cold` | loss 5.048 dB | met | 7 |
+| channel | `fast_hot_low` | loss 5.045 dB | met | 7 |
+| channel | `slow_fets_fast_passives_hot` | loss 5.047 dB | met | 6 |
+| channel | `slow_fets_fast_passives_cold_high` | loss 5.046 dB | met (extra case) | 5 |
+| channel | `fast_fets_slow_passives_cold` | loss 5.045 dB | met (extra case) | 5 |
+| channel | `fast_fets_slow_passives_hot_low` | loss 5.046 dB | met | 4 |
+| ctle | `fast_hot_low` | boost low 0.693 dB; boost high 6.978 dB; gain low 0.396; gain high 0.777 | missed: gain low | 57 |
+| ctle | `slow_cold` | boost low 0.477 dB; boost high 7.426 dB; gain low 0.425; gain high 0.908 | met | 70 |
+| ctle | `slow_fets_fast_passives_hot` | boost low 0.969 dB; boost high 7.044 dB; gain low 0.405; gain high 0.772 | met | 58 |
+| ctle | `slow_fets_fast_passives_cold_high` | boost low 0.523 dB; boost high 7.281 dB; gain low 0.403; gain high 0.841 | met (extra case) | 173 |
+| ctle | `fast_fets_slow_passives_cold` | boost low 0.209 dB; boost high 7.335 dB; gain low 0.414; gain high 0.912 | met (extra case) | 293 |
+| ctle | `fast_fets_slow_passives_hot_low` | boost low 0.486 dB; boost high 7.134 dB; gain low 0.412; gain high 0.847 | met | 50 |
+| ctle_saturation | `slow_cold` | margin -34.45 mV | missed: margin | 8 |
+| ctle_saturation | `fast_hot_low` | margin -81.22 mV | missed: margin | 4 |
+| ctle_saturation | `slow_fets_fast_passives_hot` | margin -23.13 mV | missed: margin | 7 |
+| ctle_saturation | `slow_fets_fast_passives_cold_high` | margin 16.89 mV | met (extra case) | 8 |
+| ctle_saturation | `fast_fets_slow_passives_cold` | margin -90.82 mV | missed: margin (extra case) | 46 |
+| ctle_saturation | `fast_fets_slow_passives_hot_low` | margin -138.4 mV | missed: margin | 5 |
+| demux | `slow_cold` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.787 ns; wclk_q 0 edges (from the log) | met | 508 |
+| demux | `fast_hot_low` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.896 ns; wclk_q 0 edges (from the log) | met | 524 |
+| demux | `slow_fets_fast_passives_cold` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.787 ns; wclk_q 0 edges (from the log) | met | 658 |
+| demux | `fast_fets_slow_passives_cold` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.883 ns; wclk_q 0 edges | met | 710 |
+| dfe_sel | `slow_cold` | mux and latch 183.9 ps; loop margin 135.2 ps; errors 0 bits; force 01 0 bits; force 10 0 bits; force 11 0 bits | met | 222 |
+| dfe_sel | `fast_hot_low` | mux and latch 128.7 ps; loop margin 196.3 ps; errors 0 bits; force 01 0 bits; force 10 0 bits; force 11 0 bits | met | 250 |
+| dfe_sel | `slow_fets_fast_passives_cold` | mux and latch 183.9 ps; loop margin 135.2 ps; errors 0 bits; force 01 0 bits; force 10 0 bits; force 11 0 bits | met | 190 |
+| dfe_sel | `fast_fets_slow_passives_cold` | mux and latch 110.0 ps; loop margin 207.4 ps; errors 0 bits; force 01 0 bits; force 10 0 bits; force 11 0 bits | met | 270 |
+| pad_esd | `fast_hot_low` | C 187.6 fF | met | 3 |
+| pad_esd | `slow_cold` | C 216.2 fF | missed: C | 4 |
+| pad_esd | `slow_fets_fast_passives_hot` | C 205.1 fF | missed: C | 2 |
+| pad_esd | `slow_fets_fast_passives_cold_high` | C 198.5 fF | met (extra case) | 2 |
+| pad_esd | `fast_fets_slow_passives_cold` | C 195.7 fF | met (extra case) | 2 |
+| pad_esd | `fast_fets_slow_passives_hot_low` | C 201.4 fF | missed: C | 2 |
+| slicer | `slow_cold` | clock to q 325.1 ps; range 234.0 mV; step 1.843 mV; order 1 | missed: clock to q | 264 |
+| slicer | `fast_hot_low` | clock to q 197.4 ps; range 278.0 mV; step 2.189 mV; order 1 | met | 256 |
+| slicer | `fast_fets_slow_passives_hot_low` | clock to q 197.3 ps; range 361.6 mV; step 2.847 mV; order 1 | met | 218 |
+| slicer | `slow_fets_fast_passives_cold` | clock to q 325.3 ps; thresholds at ±127 below the search window (204.8 mV); printed step and range not valid | void (bench stops); clock to q missed | 251 |
+| slicer_dac | `slow_fets_fast_passives_cold` | static ap − an at ±127: 175.6 mV; steps 1.331 to 1.596 mV, every code in order | no row; range short of 200 mV | 6 |
+| slicer_dac | `slow_cold` | static ap − an at ±127: 233.7 mV; steps 1.766 to 2.128 mV, every code in order | no row | 4 |
+| strobe | `fast_hot_low` | gating fault: first clk pulse 496.6 ps (≥ 562.5 ps checked); deck exits 1 | void | 443 |
+| strobe | `slow_cold` | gating fault: first clk pulse 518.8 ps (≥ 562.5 ps checked); deck exits 1 | void | 569 |
+| strobe_dly | `slow_cold` | step 8.688 ps; order 0 steps | met | 1030 |
+| strobe_dly | `fast_hot_low` | step 8.349 ps; order 0 steps | met | 659 |
+| strobe_dly | `slow_fets_fast_passives_cold` | step 8.688 ps; order 0 steps | met | 946 |
+| strobe_dly | `fast_fets_slow_passives_cold` | step 7.440 ps; order 0 steps | met | 905 |
+| strobe_path | `fast_hot_low` | gating passed (574.0 ps); the measures that end the pulse counts failed, and the bench did not yet list them in `may_fail` | void, rerun | 341 |
+| strobe_path | `slow_cold` | stopped before the end to add `may_fail` | void, rerun | 332 |
+| strobe_path | `slow_fets_fast_passives_cold` | duty -1.085 ps; park VDDQ 0 edges; park CM 0 edges; range full 1052.4 ps; range half 2159.2 ps; skew 4.670 ps | met | 475 |
+| strobe_path | `fast_fets_slow_passives_cold` | duty -5.880 ps; park VDDQ 0 edges; park CM 0 edges; range full 872.3 ps; range half 1778.2 ps; skew 1.730 ps | met | 416 |
+| strobe_path | `fast_hot_low` | duty -4.130 ps; park VDDQ 0 edges; park CM 0 edges; range full 997.8 ps; range half 2052.8 ps; skew 1.990 ps | met | 350 |
+| strobe_path | `slow_cold` | duty -3.120 ps; park VDDQ 0 edges; park CM 0 edges; range full 1052.3 ps; range half 2159.2 ps; skew 4.720 ps | met | 485 |
+| term | `slow_cold` | R min 66.62 ohm; R max 67.07 ohm | met | 3 |
+| term | `fast_hot_low` | R min 56.28 ohm; R max 56.57 ohm | met | 3 |
+| term | `slow_fets_fast_passives_hot` | R min 57.78 ohm; R max 58.21 ohm | met (extra case) | 2 |
+| term | `slow_fets_fast_passives_cold_high` | R min 51.48 ohm; R max 51.92 ohm | met | 2 |
+| term | `fast_fets_slow_passives_cold` | R min 64.58 ohm; R max 64.81 ohm | met (extra case) | 2 |
+| term | `fast_fets_slow_passives_hot_low` | R min 72.29 ohm; R max 72.52 ohm | met | 2 |
+| tune | `slow_cold` | d_cosim output count 11 of 24; printed: code 1, half code 3, RC 4.425 ns, half 8.881 ns, no fail flag | void | 470 |
+| tune | `fast_hot_low` | d_cosim output count 11 of 24; printed: code 27, half code 25, RC 4.638 ns, half 9.219 ns, no fail flag | void | 302 |
+| tune | `slow_fets_fast_passives_cold` | d_cosim output count 11 of 24; printed: code 21, half code 29, RC 4.298 ns, half 9.061 ns, no fail flag | void | 300 |
+| tune | `fast_fets_slow_passives_hot_low` | d_cosim output count 11 of 24; printed: code 3, half code 1, RC 4.586 ns, half 9.017 ns, no fail flag | void | 350 |
+| wdrv | `fast_hot_low` | pull-down 36.37 ohm; pull-up 35.43 ohm | met | 3 |
+| wdrv | `slow_cold` | pull-down 41.67 ohm; pull-up 41.90 ohm | met | 5 |
+| wdrv | `slow_fets_fast_passives_hot` | pull-down 37.36 ohm; pull-up 36.71 ohm | met (extra case) | 4 |
+| wdrv | `slow_fets_fast_passives_cold_high` | pull-down 32.28 ohm; pull-up 32.70 ohm | met | 3 |
+| wdrv | `fast_fets_slow_passives_cold` | pull-down 40.59 ohm; pull-up 40.00 ohm | met (extra case) | 4 |
+| wdrv | `fast_fets_slow_passives_hot_low` | pull-down 46.48 ohm; pull-up 44.79 ohm | met | 4 |
+
+The clock buffer's own duty error (`duty_clk` of the strobe path testbench, which has no row) reaches −22.6 ps at `fast_hot_low` and −14.7 ps at `fast_fets_slow_passives_cold`, against −9.1 to −11.4 ps at the ss crossings.
+
+## Failures
+
+| Block | What failed | Figures | Cause as far as found | What was done |
+|---|---|---|---|---|
+| slicer | clock to output at 10 mV, slow transistors | 325.1 ps at `slow_cold`, 325.3 ps at `slow_fets_fast_passives_cold` (≤ 300 ps) | At 1.71 V the ss latch is slower cold than hot, and the rising output has one stage more than the falling one (57 ps later). Widening the output stages in netlist copies gave 301 to 308 ps. | Kept as a row and left open. Note "Slicer at the crossed corners". |
+| slicer | DAC range, ss with res and cap low, −20 °C | static ap − an ±175.6 mV at codes ±127 (≥ ±200 mV); the design bench's threshold search ends at its window (204.8 mV) and the run is void | The threshold is 2·I·R, and both the res_high_po legs and the code current are at their low ends. The static step runs from 1.33 mV here to 3.65 mV with ff and res and cap high at 105 °C (a netlist copy run), a spread wider than the range and step budgets allow together. | Kept as a row, which stays void at this crossing until the search window of the design bench reaches the threshold. Same note. |
+| ctle | DC gain of the highest preset | 0.396 at `fast_hot_low` (≥ 0.4) | The pad-side input device runs close to the edge of saturation at ff and hot, and its lower output resistance takes part of the gain. | Kept as a row. Note "CTLE at the crossed corners". |
+| ctle | input pair saturation from 0.72 V to VDDQ | −23.1 to −138.4 mV at five of six crossings; +16.9 mV only at `slow_fets_fast_passives_cold_high` | With dq at VDDQ the pad-side device of the lowest preset has 0.04 to 0.15 V across it against 0.12 to 0.19 V of saturation voltage, and it leaves saturation from 1.53 to 1.75 V at the pad. This is the open item on CTLE headroom. | Kept as a row. Same note. |
+| pad_esd | capacitance at 1.26 V | 216.2 fF at `slow_cold`, 205.1 fF at `slow_fets_fast_passives_hot`, 201.4 fF at `fast_fets_slow_passives_hot_low` (≤ 200 fF) | The cell is 200 fF at typical, the plate follows the capacitance corner and the clamp junctions grow hot and at a low VDDQ. The channel loss stays 5.045 to 5.048 dB. | Kept as a row. Note "Pad capacitance over the crossed corners". |
+| clk_buf, strobe testbench | gating check of `benches/strobe.sp` | first clk pulse 496.6 ps at `fast_hot_low`, 518.8 ps at `slow_cold` (≥ 562.5 ps); the deck exits 1 and no strobe figure counts | The first strobe pulse after start-up is short, and the gate's retiming flops have no reset, so the operating point can leave them open before any edge clocks in the low enable. | Mended in a copy, `benches/crossed/strobe.sp`, which opens the gate a quarter period after the third strobe edge and counts pulses from there. Every crossing passes with it. Note "clk_buf passes the first strobe pulse from an undefined gate state". |
+| bias | wake to 1 % | 190.7, 144.8, 190.0 and 145.6 ns (≤ 30 ns) | The slicer thresholds settle slowly after the DAC mirrors inside the slicer discharge in idle, the open item on bias wake. | Kept as a row. Already described in the note "Slicer DAC wake after idle". |
+| replica (tune) | every run is void | see Results | `rtl/tune_ctrl.sv` now has 24 output bits, and `benches/tune.sp` maps 11, so ngspice warns of a mismatched output count and the run does not count. | Recorded, not mended. The printed figures are within the specification's limits at all four crossings. |
+
+## Blocks under change
+
+Three cells were being changed by other work while these runs were made. They were run last, after `make all` at 01:58, and every file named below was as committed in d9a6a3a (01:15). Times are UTC on 2026-12-21 unless a date is given.
+
+| Block | Bench | Version run | Change in |
+|---|---|---|---|
+| bias | `benches/bias.sp` (00:29) | `cells/bias.sch` of 00:11, netlist of 00:11; runs 02:07 to 02:41 UTC | yes, the enable gates the CTLE and DAC tails |
+| replica | `benches/tune.sp` (00:16) with `build/rtl/tune_ctrl.vvp` (00:52, from `rtl/tune_ctrl.sv`) | `cells/replica.sch` of 2026-12-20 23:48; runs 01:59 to 02:31 UTC | no, the comparator resize was not in the sheet, and the bench is broken against the current logic (see Failures) |
+| demux | `benches/demux.sp` (00:38) | `cells/demux.sch` and `cells/demux/` of 00:11, netlist of 01:25; runs 02:09 to 02:43 UTC | yes, `wclk_q` is drawn and its check passes at all four crossings |
+
+The printed tuning figures are worth a second look once the bench runs again. With ss transistors and low passives at −20 °C, the loop locked at code 21 at 100 MHz but at code 29 at 50 MHz with the legs doubled, and RC came to 4.298 ns, 5.5 % below 4.55 ns.
+
+## What was not run
+
+- No crossing was run on the lane, the bit-level model, the trim bench or the logic, and no mismatch sample was run at any crossing.
+- `slicer_dac` was run only at `slow_cold` and `slow_fets_fast_passives_cold`. The DAC figures at the other crossings come from the threshold search of `slicer`.
+- The crossings of passives against transistors were run at both supply and temperature cases only for channel, pad_esd, term, wdrv, ctle and ctle_saturation. The other blocks ran at the case chosen in the table above.
+- The sizing changes tried on the slicer were run only on netlist copies at `slow_cold` (clock to output) and at `slow_fets_fast_passives_cold` and `fast_fets_slow_passives_hot_low` (static DAC). No cell of the project was changed.
