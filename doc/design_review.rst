@@ -215,13 +215,16 @@ specification and the plan. The plan was fixed where the case held, and no limit
      - high
      - ``en`` low pulls ``nbias_dac`` to the rail, and the CTLE opens its own tails on the same signal while
        its mirror gate stays charged. The wake time comes from the bias bench with one slice as load.
-     - ``bias`` bench at every corner feeds ``bias.wake_ns`` to the model's idle exit (idle_exit).
+     - ``bias`` bench at every corner feeds ``bias.wake_ns`` to the model's idle exit (idle_exit). The
+       slicer thresholds take 140 to 184 ns to settle after the wake, against 30 ns, so idle_exit is missed
+       (listed as ``bias_wake``).
    * - T8
      - The replica comparators' offset was about 16 mV (1σ) against 10 mV, and the fast corner locked at code
        30, one code from the top.
      - medium
      - Comparators resized for 10 mV (1σ), and the bank kept two codes from each end.
-     - replica_rc_mismatch (five samples) and replica_rc at every corner.
+     - replica_rc_mismatch (five samples) and replica_rc at every corner. The resize and the bank range are
+       not done yet (listed as ``replica_offset`` and ``replica_range``).
    * - T9
      - The pad presented about 145 fF at 1.26 V against the 200 fF that the channel specification includes.
      - medium

@@ -17,4 +17,4 @@ The bench spends its clock cycles only where a decision is counted.
 - The p slicers and the n slicers have separate sources, each with its own eye middle, so the four searches run at the same time.
 - The trip ramp takes 36 cycles: 2.5 mV a cycle out to ±16 mV and 0.5 mV a cycle within ±6 mV of the middle.
 
-That is 231 clocked cycles. A sample now takes 200 to 280 s at the typical corner, with two samples running side by side on a shared machine. Looser tolerances were tried and rejected. reltol = 3e-3 with device bypass halved the time and agreed within 0.05 mV on nominal devices, but with mismatch it moved trip points by up to 11 mV. Check any change of tolerance on mismatch samples, not on the nominal netlist.
+That is 231 clocked cycles. Looser tolerances were tried and rejected: reltol = 3e-3 with device bypass halved the time and agreed within 0.05 mV on nominal devices, but with mismatch it moved trip points by up to 11 mV. The bench needs reltol = 1e-4 instead (see the note on tolerances), which doubles the time of each cycle. Check any change of tolerance on mismatch samples, not on the nominal netlist.
