@@ -177,219 +177,619 @@ C {devices/lab_pin.sym} 851 950 0 0 {name=l113 lab=qn}
 C {devices/lab_pin.sym} 851 1010 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 811 980 0 0 {name=l115 lab=q}
 C {devices/lab_pin.sym} 851 980 0 0 {name=l116 lab=vss}
-T {DAC bias} 0 1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1380 0 0 {name=M30 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l117 lab=pb}
-C {devices/lab_pin.sym} 20 1410 0 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} -20 1380 0 0 {name=l119 lab=nbias}
-C {devices/lab_pin.sym} 20 1380 0 0 {name=l120 lab=vss}
-T {5 uA from nbias (W ratio at L=1)} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 344 1380 0 0 {name=M31 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 364 1350 0 0 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 364 1410 0 0 {name=l122 lab=pb}
-C {devices/lab_pin.sym} 324 1380 0 0 {name=l123 lab=pb}
-C {devices/lab_pin.sym} 364 1380 0 0 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 504 1380 0 0 {name=M32 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 524 1350 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 524 1410 0 0 {name=l126 lab=db}
-C {devices/lab_pin.sym} 484 1380 0 0 {name=l127 lab=pb}
-C {devices/lab_pin.sym} 524 1380 0 0 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 664 1380 0 0 {name=M33 W=0.5 L=1 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 684 1350 0 0 {name=l129 lab=db}
-C {devices/lab_pin.sym} 684 1410 0 0 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 644 1380 0 0 {name=l131 lab=db}
-C {devices/lab_pin.sym} 684 1380 0 0 {name=l132 lab=vss}
-T {50 units at 5 uA give 0.1 uA a unit} 724 1340 0 0 0.2 0.2 {}
-T {DAC} 0 1640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1780 0 0 {name=M40 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1750 0 0 {name=l133 lab=a0}
-C {devices/lab_pin.sym} 20 1810 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} -20 1780 0 0 {name=l135 lab=db}
-C {devices/lab_pin.sym} 20 1780 0 0 {name=l136 lab=vss}
-T {binary units of db, switches scaled with the bit} 60 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 456 1780 0 0 {name=M50 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 476 1750 0 0 {name=l137 lab=pd}
-C {devices/lab_pin.sym} 476 1810 0 0 {name=l138 lab=a0}
-C {devices/lab_pin.sym} 436 1780 0 0 {name=l139 lab=thr0}
-C {devices/lab_pin.sym} 476 1780 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 616 1780 0 0 {name=M41 W=0.5 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 636 1750 0 0 {name=l141 lab=a1}
-C {devices/lab_pin.sym} 636 1810 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 596 1780 0 0 {name=l143 lab=db}
-C {devices/lab_pin.sym} 636 1780 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 776 1780 0 0 {name=M51 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 796 1750 0 0 {name=l145 lab=pd}
-C {devices/lab_pin.sym} 796 1810 0 0 {name=l146 lab=a1}
-C {devices/lab_pin.sym} 756 1780 0 0 {name=l147 lab=thr1}
-C {devices/lab_pin.sym} 796 1780 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 936 1780 0 0 {name=M42 W=0.5 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 956 1750 0 0 {name=l149 lab=a2}
-C {devices/lab_pin.sym} 956 1810 0 0 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 916 1780 0 0 {name=l151 lab=db}
-C {devices/lab_pin.sym} 956 1780 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1096 1780 0 0 {name=M52 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1116 1750 0 0 {name=l153 lab=pd}
-C {devices/lab_pin.sym} 1116 1810 0 0 {name=l154 lab=a2}
-C {devices/lab_pin.sym} 1076 1780 0 0 {name=l155 lab=thr2}
-C {devices/lab_pin.sym} 1116 1780 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1256 1780 0 0 {name=M43 W=0.5 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1276 1750 0 0 {name=l157 lab=a3}
-C {devices/lab_pin.sym} 1276 1810 0 0 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 1236 1780 0 0 {name=l159 lab=db}
-C {devices/lab_pin.sym} 1276 1780 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1416 1780 0 0 {name=M53 W=0.42 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1436 1750 0 0 {name=l161 lab=pd}
-C {devices/lab_pin.sym} 1436 1810 0 0 {name=l162 lab=a3}
-C {devices/lab_pin.sym} 1396 1780 0 0 {name=l163 lab=thr3}
-C {devices/lab_pin.sym} 1436 1780 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1576 1780 0 0 {name=M44 W=0.5 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1596 1750 0 0 {name=l165 lab=a4}
-C {devices/lab_pin.sym} 1596 1810 0 0 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 1556 1780 0 0 {name=l167 lab=db}
-C {devices/lab_pin.sym} 1596 1780 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1736 1780 0 0 {name=M54 W=0.42 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1756 1750 0 0 {name=l169 lab=pd}
-C {devices/lab_pin.sym} 1756 1810 0 0 {name=l170 lab=a4}
-C {devices/lab_pin.sym} 1716 1780 0 0 {name=l171 lab=thr4}
-C {devices/lab_pin.sym} 1756 1780 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1896 1780 0 0 {name=M45 W=0.5 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1916 1750 0 0 {name=l173 lab=a5}
-C {devices/lab_pin.sym} 1916 1810 0 0 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 1876 1780 0 0 {name=l175 lab=db}
-C {devices/lab_pin.sym} 1916 1780 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2056 1780 0 0 {name=M55 W=0.42 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2076 1750 0 0 {name=l177 lab=pd}
-C {devices/lab_pin.sym} 2076 1810 0 0 {name=l178 lab=a5}
-C {devices/lab_pin.sym} 2036 1780 0 0 {name=l179 lab=thr5}
-C {devices/lab_pin.sym} 2076 1780 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2216 1780 0 0 {name=M46 W=0.5 L=1 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2236 1750 0 0 {name=l181 lab=a6}
-C {devices/lab_pin.sym} 2236 1810 0 0 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 2196 1780 0 0 {name=l183 lab=db}
-C {devices/lab_pin.sym} 2236 1780 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M56 W=0.42 L=0.15 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l185 lab=pd}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l186 lab=a6}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l187 lab=thr6}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 2000 0 0 {name=M60 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 1970 0 0 {name=l189 lab=vdd}
-C {devices/lab_pin.sym} 180 2030 0 0 {name=l190 lab=pd}
-C {devices/lab_pin.sym} 140 2000 0 0 {name=l191 lab=pd}
-C {devices/lab_pin.sym} 180 2000 0 0 {name=l192 lab=vdd}
-T {lvt mirrors keep headroom at 1.71 V} 220 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 525 2000 0 0 {name=M61 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 545 1970 0 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 545 2030 0 0 {name=l194 lab=nd}
-C {devices/lab_pin.sym} 505 2000 0 0 {name=l195 lab=pd}
-C {devices/lab_pin.sym} 545 2000 0 0 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 685 2000 0 0 {name=M62 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 705 1970 0 0 {name=l197 lab=nd}
-C {devices/lab_pin.sym} 705 2030 0 0 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 665 2000 0 0 {name=l199 lab=nd}
-C {devices/lab_pin.sym} 705 2000 0 0 {name=l200 lab=vss}
-T {copy of the code current for the sink} 745 1960 0 0 0.2 0.2 {}
-T {sign} 0 2260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M63P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=l201 lab=vdd}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l202 lab=t7b}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l203 lab=thr7}
-C {devices/lab_pin.sym} 20 2400 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 160 2400 0 0 {name=M63N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 2370 0 0 {name=l205 lab=t7b}
-C {devices/lab_pin.sym} 180 2430 0 0 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 140 2400 0 0 {name=l207 lab=thr7}
-C {devices/lab_pin.sym} 180 2400 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 2400 0 0 {name=M65 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 2370 0 0 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 340 2430 0 0 {name=l210 lab=ap}
-C {devices/lab_pin.sym} 300 2400 0 0 {name=l211 lab=gpa}
-C {devices/lab_pin.sym} 340 2400 0 0 {name=l212 lab=vdd}
-T {source into the high side} 380 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 615 2400 0 0 {name=M66 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 635 2370 0 0 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 635 2430 0 0 {name=l214 lab=an}
-C {devices/lab_pin.sym} 595 2400 0 0 {name=l215 lab=gpb}
-C {devices/lab_pin.sym} 635 2400 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 775 2400 0 0 {name=M67 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 795 2370 0 0 {name=l217 lab=an}
-C {devices/lab_pin.sym} 795 2430 0 0 {name=l218 lab=vss}
-C {devices/lab_pin.sym} 755 2400 0 0 {name=l219 lab=gna}
-C {devices/lab_pin.sym} 795 2400 0 0 {name=l220 lab=vss}
-T {sink from the low side} 835 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1049 2400 0 0 {name=M68 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1069 2370 0 0 {name=l221 lab=ap}
-C {devices/lab_pin.sym} 1069 2430 0 0 {name=l222 lab=vss}
-C {devices/lab_pin.sym} 1029 2400 0 0 {name=l223 lab=gnb}
-C {devices/lab_pin.sym} 1069 2400 0 0 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1209 2400 0 0 {name=M69 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1229 2370 0 0 {name=l225 lab=pd}
-C {devices/lab_pin.sym} 1229 2430 0 0 {name=l226 lab=gpa}
-C {devices/lab_pin.sym} 1189 2400 0 0 {name=l227 lab=t7b}
-C {devices/lab_pin.sym} 1229 2400 0 0 {name=l228 lab=vdd}
-T {thr7=1 lifts ap and lowers an} 1269 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1532 2400 0 0 {name=M70 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1552 2370 0 0 {name=l229 lab=vdd}
-C {devices/lab_pin.sym} 1552 2430 0 0 {name=l230 lab=gpa}
-C {devices/lab_pin.sym} 1512 2400 0 0 {name=l231 lab=thr7}
-C {devices/lab_pin.sym} 1552 2400 0 0 {name=l232 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1692 2400 0 0 {name=M71 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1712 2370 0 0 {name=l233 lab=pd}
-C {devices/lab_pin.sym} 1712 2430 0 0 {name=l234 lab=gpb}
-C {devices/lab_pin.sym} 1672 2400 0 0 {name=l235 lab=thr7}
-C {devices/lab_pin.sym} 1712 2400 0 0 {name=l236 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1852 2400 0 0 {name=M72 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1872 2370 0 0 {name=l237 lab=vdd}
-C {devices/lab_pin.sym} 1872 2430 0 0 {name=l238 lab=gpb}
-C {devices/lab_pin.sym} 1832 2400 0 0 {name=l239 lab=t7b}
-C {devices/lab_pin.sym} 1872 2400 0 0 {name=l240 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2012 2400 0 0 {name=M73 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2032 2370 0 0 {name=l241 lab=gna}
-C {devices/lab_pin.sym} 2032 2430 0 0 {name=l242 lab=nd}
-C {devices/lab_pin.sym} 1992 2400 0 0 {name=l243 lab=thr7}
-C {devices/lab_pin.sym} 2032 2400 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2172 2400 0 0 {name=M74 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2192 2370 0 0 {name=l245 lab=gna}
-C {devices/lab_pin.sym} 2192 2430 0 0 {name=l246 lab=vss}
-C {devices/lab_pin.sym} 2152 2400 0 0 {name=l247 lab=t7b}
-C {devices/lab_pin.sym} 2192 2400 0 0 {name=l248 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2620 0 0 {name=M75 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2590 0 0 {name=l249 lab=gnb}
-C {devices/lab_pin.sym} 20 2650 0 0 {name=l250 lab=nd}
-C {devices/lab_pin.sym} -20 2620 0 0 {name=l251 lab=t7b}
-C {devices/lab_pin.sym} 20 2620 0 0 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 2620 0 0 {name=M76 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 2590 0 0 {name=l253 lab=gnb}
-C {devices/lab_pin.sym} 180 2650 0 0 {name=l254 lab=vss}
-C {devices/lab_pin.sym} 140 2620 0 0 {name=l255 lab=thr7}
-C {devices/lab_pin.sym} 180 2620 0 0 {name=l256 lab=vss}
-T {threshold network around the input common mode} 0 2880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 3020 0 0 {name=R1 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2990 0 0 {name=l257 lab=inp}
-C {devices/lab_pin.sym} 0 3050 0 0 {name=l258 lab=cm}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l259 lab=vss}
-T {100 k, senses the input common mode} 40 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 345 3020 0 0 {name=R2 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 345 2990 0 0 {name=l260 lab=inn}
-C {devices/lab_pin.sym} 345 3050 0 0 {name=l261 lab=cm}
-C {devices/lab_pin.sym} 325 3020 0 0 {name=l262 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 505 3020 0 0 {name=R3 L=22 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 505 2990 0 0 {name=l263 lab=cm}
-C {devices/lab_pin.sym} 505 3050 0 0 {name=l264 lab=ap}
-C {devices/lab_pin.sym} 485 3020 0 0 {name=l265 lab=vss}
-T {11 k, step = 2 x 0.1 uA x R} 545 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 794 3020 0 0 {name=R4 L=22 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 794 2990 0 0 {name=l266 lab=cm}
-C {devices/lab_pin.sym} 794 3050 0 0 {name=l267 lab=an}
-C {devices/lab_pin.sym} 774 3020 0 0 {name=l268 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 954 3020 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 954 2990 0 0 {name=l269 lab=cm}
-C {devices/lab_pin.sym} 954 3050 0 0 {name=l270 lab=vss}
-T {holds cm against the kick of the threshold pair} 994 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1383 3020 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1383 2990 0 0 {name=l271 lab=ap}
-C {devices/lab_pin.sym} 1383 3050 0 0 {name=l272 lab=vss}
-T {keeps the clock kick on ap and an small} 1423 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1756 3020 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1756 2990 0 0 {name=l273 lab=an}
-C {devices/lab_pin.sym} 1756 3050 0 0 {name=l274 lab=vss}
+T {threshold DAC} 0 1160 0 0 0.4 0.4 {}
+T {Each array hangs on a diode that carries a fixed current, so the gates come back from idle at a rate} 0 1200 0 0 0.2 0.2 {}
+T {that does not depend on the code. The sink reference settles first, as its diode is small.} 0 1220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 1300 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 0 1920 0 0 {name=l301 lab=vss}
+C {devices/lab_pin.sym} 0 1870 0 0 {name=l302 lab=nbias}
+T {sink reference} 160 1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MPR W=0.42 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
+T {5 units at 1 uA,} 60 1330 0 0 0.2 0.2 {}
+T {small gate so pb0 leads} 60 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MAS W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 uA, one W=1 L=1 unit} 40 1740 0 0 0.2 0.2 {}
+T {of the bias diode's quarter} 40 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPC W=0.42 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
+T {21 uA into nb} 440 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNB W=0.42 L=0.5 nf=1 mult=74 model=nfet_01v8 spiceprefix=X}
+T {74 sink units,} 440 1700 0 0 0.2 0.2 {}
+T {0.28 uA a unit} 440 1720 0 0 0.2 0.2 {}
+T {source reference} 560 1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MPB W=0.42 L=1 nf=1 mult=47 model=pfet_01v8_lvt spiceprefix=X}
+T {47 source units,} 640 1330 0 0 0.2 0.2 {}
+T {0.29 uA a unit} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MAP W=1 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {15 uA, three units} 640 1880 0 0 0.2 0.2 {}
+T {matched to MAS} 640 1900 0 0 0.2 0.2 {}
+N 0 1870 160 1870 {lab=nbias}
+N 160 1870 560 1870 {lab=nbias}
+N 160 1870 160 1800 {lab=nbias}
+N 160 1800 180 1800 {lab=nbias}
+N 560 1870 560 1800 {lab=nbias}
+N 560 1800 580 1800 {lab=nbias}
+N 220 1430 220 1460 {lab=pb0}
+N 220 1460 220 1770 {lab=pb0}
+N 180 1400 180 1460 {lab=pb0}
+N 180 1460 220 1460 {lab=pb0}
+N 220 1460 360 1460 {lab=pb0}
+N 360 1460 360 1400 {lab=pb0}
+N 360 1400 380 1400 {lab=pb0}
+C {devices/lab_wire.sym} 360 1460 0 0 {name=l303 lab=pb0}
+N 220 1370 220 1300 {lab=vdd}
+N 220 1400 260 1400 {lab=vdd}
+N 260 1400 260 1300 {lab=vdd}
+N 220 1830 220 1920 {lab=vss}
+N 220 1800 260 1800 {lab=vss}
+N 260 1800 260 1920 {lab=vss}
+N 420 1370 420 1300 {lab=vdd}
+N 420 1400 460 1400 {lab=vdd}
+N 460 1400 460 1300 {lab=vdd}
+N 420 1430 420 1740 {lab=nb}
+N 420 1740 420 1770 {lab=nb}
+N 420 1740 380 1740 {lab=nb}
+N 380 1740 380 1800 {lab=nb}
+N 380 1800 380 1850 {lab=nb}
+C {devices/lab_wire.sym} 380 1850 0 0 {name=l304 lab=nb}
+N 420 1830 420 1920 {lab=vss}
+N 420 1800 460 1800 {lab=vss}
+N 460 1800 460 1920 {lab=vss}
+N 620 1370 620 1300 {lab=vdd}
+N 620 1400 660 1400 {lab=vdd}
+N 660 1400 660 1300 {lab=vdd}
+N 620 1430 620 1460 {lab=pb}
+N 620 1460 620 1770 {lab=pb}
+N 580 1400 580 1460 {lab=pb}
+N 580 1460 620 1460 {lab=pb}
+N 620 1830 620 1920 {lab=vss}
+N 620 1800 660 1800 {lab=vss}
+N 660 1800 660 1920 {lab=vss}
+N 620 1460 980 1460 {lab=pb}
+C {devices/lab_wire.sym} 980 1460 0 0 {name=l305 lab=pb}
+N 380 1850 980 1850 {lab=nb}
+T {binary bits, 1 to 64 units, one finger a unit in every device so each unit sees the same drops} 760 1160 0 0 0.3 0.3 {}
+T {bit 0} 760 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 760 1700 0 0 {name=l310 lab=thr0}
+C {sky130_fd_pr/pfet_01v8.sym} 830 1500 0 0 {name=MIP0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 830 1700 0 0 {name=MIN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1400 0 0 {name=MPU0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MPS0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=MNS0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNU0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 760 1700 790 1700 {lab=thr0}
+N 790 1700 810 1700 {lab=thr0}
+N 810 1700 810 1500 {lab=thr0}
+N 790 1700 790 1760 {lab=thr0}
+N 790 1760 960 1760 {lab=thr0}
+N 960 1760 960 1700 {lab=thr0}
+N 960 1700 980 1700 {lab=thr0}
+N 850 1530 850 1600 {lab=t0b}
+N 850 1600 850 1670 {lab=t0b}
+N 850 1600 940 1600 {lab=t0b}
+N 940 1600 940 1500 {lab=t0b}
+N 940 1500 980 1500 {lab=t0b}
+N 850 1470 850 1300 {lab=vdd}
+N 850 1500 890 1500 {lab=vdd}
+N 890 1500 890 1300 {lab=vdd}
+N 850 1730 850 1920 {lab=vss}
+N 850 1700 890 1700 {lab=vss}
+N 890 1700 890 1920 {lab=vss}
+N 980 1460 980 1400 {lab=pb}
+N 1020 1370 1020 1300 {lab=vdd}
+N 1020 1400 1060 1400 {lab=vdd}
+N 1060 1400 1060 1300 {lab=vdd}
+N 1020 1430 1020 1470 {lab=c0}
+N 1020 1500 1060 1500 {lab=vdd}
+N 1060 1500 1060 1400 {lab=vdd}
+N 1020 1530 1020 1580 {lab=s}
+N 1020 1670 1020 1620 {lab=kk}
+N 1020 1730 1020 1770 {lab=e0}
+N 1020 1700 1060 1700 {lab=vss}
+N 1060 1700 1060 1800 {lab=vss}
+N 980 1850 980 1800 {lab=nb}
+N 1020 1830 1020 1920 {lab=vss}
+N 1020 1800 1060 1800 {lab=vss}
+N 1060 1800 1060 1920 {lab=vss}
+T {bit 1} 1160 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1160 1700 0 0 {name=l311 lab=thr1}
+C {sky130_fd_pr/pfet_01v8.sym} 1230 1500 0 0 {name=MIP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1230 1700 0 0 {name=MIN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MPU1 W=0.42 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=MPS1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1700 0 0 {name=MNS1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MNU1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+N 1160 1700 1190 1700 {lab=thr1}
+N 1190 1700 1210 1700 {lab=thr1}
+N 1210 1700 1210 1500 {lab=thr1}
+N 1190 1700 1190 1760 {lab=thr1}
+N 1190 1760 1360 1760 {lab=thr1}
+N 1360 1760 1360 1700 {lab=thr1}
+N 1360 1700 1380 1700 {lab=thr1}
+N 1250 1530 1250 1600 {lab=t1b}
+N 1250 1600 1250 1670 {lab=t1b}
+N 1250 1600 1340 1600 {lab=t1b}
+N 1340 1600 1340 1500 {lab=t1b}
+N 1340 1500 1380 1500 {lab=t1b}
+N 1250 1470 1250 1300 {lab=vdd}
+N 1250 1500 1290 1500 {lab=vdd}
+N 1290 1500 1290 1300 {lab=vdd}
+N 1250 1730 1250 1920 {lab=vss}
+N 1250 1700 1290 1700 {lab=vss}
+N 1290 1700 1290 1920 {lab=vss}
+N 1380 1460 1380 1400 {lab=pb}
+N 1420 1370 1420 1300 {lab=vdd}
+N 1420 1400 1460 1400 {lab=vdd}
+N 1460 1400 1460 1300 {lab=vdd}
+N 1420 1430 1420 1470 {lab=c1}
+N 1420 1500 1460 1500 {lab=vdd}
+N 1460 1500 1460 1400 {lab=vdd}
+N 1420 1530 1420 1580 {lab=s}
+N 1420 1670 1420 1620 {lab=kk}
+N 1420 1730 1420 1770 {lab=e1}
+N 1420 1700 1460 1700 {lab=vss}
+N 1460 1700 1460 1800 {lab=vss}
+N 1380 1850 1380 1800 {lab=nb}
+N 1420 1830 1420 1920 {lab=vss}
+N 1420 1800 1460 1800 {lab=vss}
+N 1460 1800 1460 1920 {lab=vss}
+T {bit 2} 1560 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1560 1700 0 0 {name=l312 lab=thr2}
+C {sky130_fd_pr/pfet_01v8.sym} 1630 1500 0 0 {name=MIP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1630 1700 0 0 {name=MIN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1400 0 0 {name=MPU2 W=0.42 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MPS2 W=0.42 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=MNS2 W=0.42 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MNU2 W=0.42 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+N 1560 1700 1590 1700 {lab=thr2}
+N 1590 1700 1610 1700 {lab=thr2}
+N 1610 1700 1610 1500 {lab=thr2}
+N 1590 1700 1590 1760 {lab=thr2}
+N 1590 1760 1760 1760 {lab=thr2}
+N 1760 1760 1760 1700 {lab=thr2}
+N 1760 1700 1780 1700 {lab=thr2}
+N 1650 1530 1650 1600 {lab=t2b}
+N 1650 1600 1650 1670 {lab=t2b}
+N 1650 1600 1740 1600 {lab=t2b}
+N 1740 1600 1740 1500 {lab=t2b}
+N 1740 1500 1780 1500 {lab=t2b}
+N 1650 1470 1650 1300 {lab=vdd}
+N 1650 1500 1690 1500 {lab=vdd}
+N 1690 1500 1690 1300 {lab=vdd}
+N 1650 1730 1650 1920 {lab=vss}
+N 1650 1700 1690 1700 {lab=vss}
+N 1690 1700 1690 1920 {lab=vss}
+N 1780 1460 1780 1400 {lab=pb}
+N 1820 1370 1820 1300 {lab=vdd}
+N 1820 1400 1860 1400 {lab=vdd}
+N 1860 1400 1860 1300 {lab=vdd}
+N 1820 1430 1820 1470 {lab=c2}
+N 1820 1500 1860 1500 {lab=vdd}
+N 1860 1500 1860 1400 {lab=vdd}
+N 1820 1530 1820 1580 {lab=s}
+N 1820 1670 1820 1620 {lab=kk}
+N 1820 1730 1820 1770 {lab=e2}
+N 1820 1700 1860 1700 {lab=vss}
+N 1860 1700 1860 1800 {lab=vss}
+N 1780 1850 1780 1800 {lab=nb}
+N 1820 1830 1820 1920 {lab=vss}
+N 1820 1800 1860 1800 {lab=vss}
+N 1860 1800 1860 1920 {lab=vss}
+T {bit 3} 1960 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1960 1700 0 0 {name=l313 lab=thr3}
+C {sky130_fd_pr/pfet_01v8.sym} 2030 1500 0 0 {name=MIP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2030 1700 0 0 {name=MIN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1400 0 0 {name=MPU3 W=0.42 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1500 0 0 {name=MPS3 W=0.42 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1700 0 0 {name=MNS3 W=0.42 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MNU3 W=0.42 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+N 1960 1700 1990 1700 {lab=thr3}
+N 1990 1700 2010 1700 {lab=thr3}
+N 2010 1700 2010 1500 {lab=thr3}
+N 1990 1700 1990 1760 {lab=thr3}
+N 1990 1760 2160 1760 {lab=thr3}
+N 2160 1760 2160 1700 {lab=thr3}
+N 2160 1700 2180 1700 {lab=thr3}
+N 2050 1530 2050 1600 {lab=t3b}
+N 2050 1600 2050 1670 {lab=t3b}
+N 2050 1600 2140 1600 {lab=t3b}
+N 2140 1600 2140 1500 {lab=t3b}
+N 2140 1500 2180 1500 {lab=t3b}
+N 2050 1470 2050 1300 {lab=vdd}
+N 2050 1500 2090 1500 {lab=vdd}
+N 2090 1500 2090 1300 {lab=vdd}
+N 2050 1730 2050 1920 {lab=vss}
+N 2050 1700 2090 1700 {lab=vss}
+N 2090 1700 2090 1920 {lab=vss}
+N 2180 1460 2180 1400 {lab=pb}
+N 2220 1370 2220 1300 {lab=vdd}
+N 2220 1400 2260 1400 {lab=vdd}
+N 2260 1400 2260 1300 {lab=vdd}
+N 2220 1430 2220 1470 {lab=c3}
+N 2220 1500 2260 1500 {lab=vdd}
+N 2260 1500 2260 1400 {lab=vdd}
+N 2220 1530 2220 1580 {lab=s}
+N 2220 1670 2220 1620 {lab=kk}
+N 2220 1730 2220 1770 {lab=e3}
+N 2220 1700 2260 1700 {lab=vss}
+N 2260 1700 2260 1800 {lab=vss}
+N 2180 1850 2180 1800 {lab=nb}
+N 2220 1830 2220 1920 {lab=vss}
+N 2220 1800 2260 1800 {lab=vss}
+N 2260 1800 2260 1920 {lab=vss}
+T {bit 4} 2360 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 2360 1700 0 0 {name=l314 lab=thr4}
+C {sky130_fd_pr/pfet_01v8.sym} 2430 1500 0 0 {name=MIP4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 1700 0 0 {name=MIN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MPU4 W=0.42 L=1 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1500 0 0 {name=MPS4 W=0.42 L=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=MNS4 W=0.42 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1800 0 0 {name=MNU4 W=0.42 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+N 2360 1700 2390 1700 {lab=thr4}
+N 2390 1700 2410 1700 {lab=thr4}
+N 2410 1700 2410 1500 {lab=thr4}
+N 2390 1700 2390 1760 {lab=thr4}
+N 2390 1760 2560 1760 {lab=thr4}
+N 2560 1760 2560 1700 {lab=thr4}
+N 2560 1700 2580 1700 {lab=thr4}
+N 2450 1530 2450 1600 {lab=t4b}
+N 2450 1600 2450 1670 {lab=t4b}
+N 2450 1600 2540 1600 {lab=t4b}
+N 2540 1600 2540 1500 {lab=t4b}
+N 2540 1500 2580 1500 {lab=t4b}
+N 2450 1470 2450 1300 {lab=vdd}
+N 2450 1500 2490 1500 {lab=vdd}
+N 2490 1500 2490 1300 {lab=vdd}
+N 2450 1730 2450 1920 {lab=vss}
+N 2450 1700 2490 1700 {lab=vss}
+N 2490 1700 2490 1920 {lab=vss}
+N 2580 1460 2580 1400 {lab=pb}
+N 2620 1370 2620 1300 {lab=vdd}
+N 2620 1400 2660 1400 {lab=vdd}
+N 2660 1400 2660 1300 {lab=vdd}
+N 2620 1430 2620 1470 {lab=c4}
+N 2620 1500 2660 1500 {lab=vdd}
+N 2660 1500 2660 1400 {lab=vdd}
+N 2620 1530 2620 1580 {lab=s}
+N 2620 1670 2620 1620 {lab=kk}
+N 2620 1730 2620 1770 {lab=e4}
+N 2620 1700 2660 1700 {lab=vss}
+N 2660 1700 2660 1800 {lab=vss}
+N 2580 1850 2580 1800 {lab=nb}
+N 2620 1830 2620 1920 {lab=vss}
+N 2620 1800 2660 1800 {lab=vss}
+N 2660 1800 2660 1920 {lab=vss}
+T {bit 5} 2760 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 2760 1700 0 0 {name=l315 lab=thr5}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 1500 0 0 {name=MIP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2830 1700 0 0 {name=MIN5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1400 0 0 {name=MPU5 W=0.42 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=MPS5 W=0.42 L=0.5 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=MNS5 W=0.42 L=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MNU5 W=0.42 L=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+N 2760 1700 2790 1700 {lab=thr5}
+N 2790 1700 2810 1700 {lab=thr5}
+N 2810 1700 2810 1500 {lab=thr5}
+N 2790 1700 2790 1760 {lab=thr5}
+N 2790 1760 2960 1760 {lab=thr5}
+N 2960 1760 2960 1700 {lab=thr5}
+N 2960 1700 2980 1700 {lab=thr5}
+N 2850 1530 2850 1600 {lab=t5b}
+N 2850 1600 2850 1670 {lab=t5b}
+N 2850 1600 2940 1600 {lab=t5b}
+N 2940 1600 2940 1500 {lab=t5b}
+N 2940 1500 2980 1500 {lab=t5b}
+N 2850 1470 2850 1300 {lab=vdd}
+N 2850 1500 2890 1500 {lab=vdd}
+N 2890 1500 2890 1300 {lab=vdd}
+N 2850 1730 2850 1920 {lab=vss}
+N 2850 1700 2890 1700 {lab=vss}
+N 2890 1700 2890 1920 {lab=vss}
+N 2980 1460 2980 1400 {lab=pb}
+N 3020 1370 3020 1300 {lab=vdd}
+N 3020 1400 3060 1400 {lab=vdd}
+N 3060 1400 3060 1300 {lab=vdd}
+N 3020 1430 3020 1470 {lab=c5}
+N 3020 1500 3060 1500 {lab=vdd}
+N 3060 1500 3060 1400 {lab=vdd}
+N 3020 1530 3020 1580 {lab=s}
+N 3020 1670 3020 1620 {lab=kk}
+N 3020 1730 3020 1770 {lab=e5}
+N 3020 1700 3060 1700 {lab=vss}
+N 3060 1700 3060 1800 {lab=vss}
+N 2980 1850 2980 1800 {lab=nb}
+N 3020 1830 3020 1920 {lab=vss}
+N 3020 1800 3060 1800 {lab=vss}
+N 3060 1800 3060 1920 {lab=vss}
+T {bit 6} 3160 1250 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 3160 1700 0 0 {name=l316 lab=thr6}
+C {sky130_fd_pr/pfet_01v8.sym} 3230 1500 0 0 {name=MIP6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3230 1700 0 0 {name=MIN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1400 0 0 {name=MPU6 W=0.42 L=1 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1500 0 0 {name=MPS6 W=0.42 L=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1700 0 0 {name=MNS6 W=0.42 L=0.5 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1800 0 0 {name=MNU6 W=0.42 L=0.5 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
+N 3160 1700 3190 1700 {lab=thr6}
+N 3190 1700 3210 1700 {lab=thr6}
+N 3210 1700 3210 1500 {lab=thr6}
+N 3190 1700 3190 1760 {lab=thr6}
+N 3190 1760 3360 1760 {lab=thr6}
+N 3360 1760 3360 1700 {lab=thr6}
+N 3360 1700 3380 1700 {lab=thr6}
+N 3250 1530 3250 1600 {lab=t6b}
+N 3250 1600 3250 1670 {lab=t6b}
+N 3250 1600 3340 1600 {lab=t6b}
+N 3340 1600 3340 1500 {lab=t6b}
+N 3340 1500 3380 1500 {lab=t6b}
+N 3250 1470 3250 1300 {lab=vdd}
+N 3250 1500 3290 1500 {lab=vdd}
+N 3290 1500 3290 1300 {lab=vdd}
+N 3250 1730 3250 1920 {lab=vss}
+N 3250 1700 3290 1700 {lab=vss}
+N 3290 1700 3290 1920 {lab=vss}
+N 3380 1460 3380 1400 {lab=pb}
+N 3420 1370 3420 1300 {lab=vdd}
+N 3420 1400 3460 1400 {lab=vdd}
+N 3460 1400 3460 1300 {lab=vdd}
+N 3420 1430 3420 1470 {lab=c6}
+N 3420 1500 3460 1500 {lab=vdd}
+N 3460 1500 3460 1400 {lab=vdd}
+N 3420 1530 3420 1580 {lab=s}
+N 3420 1670 3420 1620 {lab=kk}
+N 3420 1730 3420 1770 {lab=e6}
+N 3420 1700 3460 1700 {lab=vss}
+N 3460 1700 3460 1800 {lab=vss}
+N 3380 1850 3380 1800 {lab=nb}
+N 3420 1830 3420 1920 {lab=vss}
+N 3420 1800 3460 1800 {lab=vss}
+N 3460 1800 3460 1920 {lab=vss}
+T {MIPk, MINk: minimum inverter for the switch gate} 760 2000 0 0 0.2 0.2 {}
+T {MPUk: source units, lvt L=1 in weak inversion, about 0.1 V of headroom} 760 2020 0 0 0.2 0.2 {}
+T {MPSk: source switches, L=0.5 keeps the leakage of the off bits small at 105 C} 760 2040 0 0 0.2 0.2 {}
+T {MNSk: sink switches, gate at VDD, so they hold the units' drains near 1 V at every code} 760 2060 0 0 0.2 0.2 {}
+T {MNUk: sink units, L=0.5 keeps the sink gate small} 760 2080 0 0 0.2 0.2 {}
+N 980 1460 1380 1460 {lab=pb}
+N 1380 1460 1780 1460 {lab=pb}
+N 1780 1460 2180 1460 {lab=pb}
+N 2180 1460 2580 1460 {lab=pb}
+N 2580 1460 2980 1460 {lab=pb}
+N 2980 1460 3380 1460 {lab=pb}
+N 980 1850 1380 1850 {lab=nb}
+N 1380 1850 1780 1850 {lab=nb}
+N 1780 1850 2180 1850 {lab=nb}
+N 2180 1850 2580 1850 {lab=nb}
+N 2580 1850 2980 1850 {lab=nb}
+N 2980 1850 3380 1850 {lab=nb}
+N 1020 1580 1420 1580 {lab=s}
+N 1420 1580 1820 1580 {lab=s}
+N 1820 1580 2220 1580 {lab=s}
+N 2220 1580 2620 1580 {lab=s}
+N 2620 1580 3020 1580 {lab=s}
+N 3020 1580 3420 1580 {lab=s}
+N 3420 1580 3920 1580 {lab=s}
+N 1020 1620 1420 1620 {lab=kk}
+N 1420 1620 1820 1620 {lab=kk}
+N 1820 1620 2220 1620 {lab=kk}
+N 2220 1620 2620 1620 {lab=kk}
+N 2620 1620 3020 1620 {lab=kk}
+N 3020 1620 3420 1620 {lab=kk}
+N 3420 1620 3700 1620 {lab=kk}
+T {sign} 3500 1250 0 0 0.3 0.3 {}
+T {thr7=1 sends the source to ap and the sink to an} 3500 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 1400 0 0 {name=MI7P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 1500 0 0 {name=MI7N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 1450 0 0 {name=l320 lab=thr7}
+C {devices/lab_pin.sym} 3660 1450 0 1 {name=l321 lab=t7b}
+N 3500 1450 3540 1450 {lab=thr7}
+N 3540 1400 3540 1450 {lab=thr7}
+N 3540 1450 3540 1500 {lab=thr7}
+N 3580 1430 3580 1450 {lab=t7b}
+N 3580 1450 3580 1470 {lab=t7b}
+N 3580 1450 3660 1450 {lab=t7b}
+N 3580 1370 3580 1300 {lab=vdd}
+N 3580 1400 3620 1400 {lab=vdd}
+N 3620 1400 3620 1300 {lab=vdd}
+N 3580 1530 3580 1920 {lab=vss}
+N 3580 1500 3620 1500 {lab=vss}
+N 3620 1500 3620 1920 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3700 1700 0 0 {name=R5 L=8 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {4 k: the sink's drains fall with the code} 3720 1660 0 0 0.2 0.2 {}
+T {as the source's do, so the two stay equal} 3720 1680 0 0 0.2 0.2 {}
+N 3700 1620 3700 1670 {lab=kk}
+C {devices/lab_wire.sym} 3700 1620 0 0 {name=l322 lab=kk}
+N 3700 1730 3700 1780 {lab=k}
+N 3680 1700 3660 1700 {lab=vss}
+N 3660 1700 3660 1920 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 1500 0 0 {name=MSP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3840 1500 0 0 {name=l323 lab=t7b}
+N 3840 1500 3880 1500 {lab=t7b}
+N 3920 1580 3920 1530 {lab=s}
+N 3920 1470 3920 1440 {lab=ap}
+N 3920 1500 3960 1500 {lab=vdd}
+N 3960 1500 3960 1300 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 1500 0 0 {name=MSN W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4040 1500 0 0 {name=l324 lab=thr7}
+N 4040 1500 4080 1500 {lab=thr7}
+N 3920 1580 4120 1580 {lab=s}
+C {devices/lab_wire.sym} 4120 1580 0 0 {name=l325 lab=s}
+N 4120 1580 4120 1530 {lab=s}
+N 4120 1470 4120 1400 {lab=an}
+N 4120 1500 4160 1500 {lab=vdd}
+N 4160 1500 4160 1300 {lab=vdd}
+T {source switches, W=4: 40 mV at full scale; small junctions,} 3840 1540 0 0 0.2 0.2 {}
+T {as their bodies draw from vdd while the input common mode settles} 3840 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1700 0 0 {name=MKNN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4240 1700 0 0 {name=l326 lab=thr7}
+N 4240 1700 4280 1700 {lab=thr7}
+N 4320 1670 4320 1400 {lab=an}
+N 4320 1780 4320 1730 {lab=k}
+N 4320 1700 4360 1700 {lab=vss}
+N 4360 1700 4360 1920 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1700 0 0 {name=MKNP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4440 1700 0 0 {name=l327 lab=t7b}
+N 4440 1700 4480 1700 {lab=t7b}
+N 4520 1670 4520 1400 {lab=an}
+N 4520 1780 4520 1730 {lab=k}
+N 4520 1700 4560 1700 {lab=vdd}
+N 4560 1700 4560 1300 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1700 0 0 {name=MKPN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4640 1700 0 0 {name=l328 lab=t7b}
+N 4640 1700 4680 1700 {lab=t7b}
+N 4720 1670 4720 1440 {lab=ap}
+N 4720 1780 4720 1730 {lab=k}
+N 4720 1700 4760 1700 {lab=vss}
+N 4760 1700 4760 1920 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 1700 0 0 {name=MKPP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4840 1700 0 0 {name=l329 lab=thr7}
+N 4840 1700 4880 1700 {lab=thr7}
+N 4920 1670 4920 1440 {lab=ap}
+N 4920 1780 4920 1730 {lab=k}
+N 4920 1700 4960 1700 {lab=vdd}
+N 4960 1700 4960 1300 {lab=vdd}
+T {sink switches: the transmission gates pass the low leg from 0.8 V} 4240 1820 0 0 0.2 0.2 {}
+T {to 1.35 V; W=3 keeps the PMOS junctions small} 4240 1840 0 0 0.2 0.2 {}
+N 3700 1780 4320 1780 {lab=k}
+N 4320 1780 4520 1780 {lab=k}
+N 4520 1780 4720 1780 {lab=k}
+N 4720 1780 4920 1780 {lab=k}
+C {devices/lab_wire.sym} 4920 1780 0 0 {name=l330 lab=k}
+N 3920 1440 4720 1440 {lab=ap}
+N 4720 1440 4920 1440 {lab=ap}
+N 4920 1440 5050 1440 {lab=ap}
+N 5050 1440 5200 1440 {lab=ap}
+N 5200 1440 5200 1470 {lab=ap}
+C {devices/lab_wire.sym} 5200 1440 0 0 {name=l331 lab=ap}
+N 4120 1400 4320 1400 {lab=an}
+N 4320 1400 4520 1400 {lab=an}
+N 4520 1400 5400 1400 {lab=an}
+N 5400 1400 5550 1400 {lab=an}
+N 5400 1400 5400 1470 {lab=an}
+N 5550 1400 5550 1440 {lab=an}
+C {devices/lab_wire.sym} 5550 1400 0 0 {name=l332 lab=an}
+T {threshold network around the input common mode} 5000 1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5050 1520 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+N 5050 1440 5050 1490 {lab=ap}
+N 5050 1550 5050 1920 {lab=vss}
+T {100 fF, keeps the clock kick} 4990 1960 0 0 0.2 0.2 {}
+T {on ap and an small} 4990 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 5200 1500 0 0 {name=R3 L=10.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 5200 1530 5200 1580 {lab=cm}
+N 5180 1500 5160 1500 {lab=vss}
+N 5160 1500 5160 1920 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 5400 1500 0 0 {name=R4 L=10.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 5400 1530 5400 1580 {lab=cm}
+N 5380 1500 5360 1500 {lab=vss}
+N 5360 1500 5360 1920 {lab=vss}
+T {5.3 k legs: ap - an is the sum of the source and sink} 5180 1320 0 0 0.2 0.2 {}
+T {currents times R, about 3.2 mV a code at typical} 5180 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5550 1470 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+N 5550 1500 5550 1920 {lab=vss}
+N 5200 1580 5400 1580 {lab=cm}
+N 5400 1580 5700 1580 {lab=cm}
+N 5700 1580 5900 1580 {lab=cm}
+N 5900 1580 6100 1580 {lab=cm}
+C {devices/lab_wire.sym} 6100 1580 0 0 {name=l333 lab=cm}
+N 5700 1580 5700 1620 {lab=cm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 1650 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+N 5700 1680 5700 1920 {lab=vss}
+T {200 fF, holds cm against} 5720 1700 0 0 0.2 0.2 {}
+T {the kick of the threshold pair} 5720 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 5900 1500 0 0 {name=R1 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5900 1430 0 0 {name=l334 lab=inp}
+N 5900 1430 5900 1470 {lab=inp}
+N 5900 1530 5900 1580 {lab=cm}
+N 5880 1500 5860 1500 {lab=vss}
+N 5860 1500 5860 1920 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 6100 1500 0 0 {name=R2 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 6100 1430 0 0 {name=l335 lab=inn}
+N 6100 1430 6100 1470 {lab=inn}
+N 6100 1530 6100 1580 {lab=cm}
+N 6080 1500 6060 1500 {lab=vss}
+N 6060 1500 6060 1920 {lab=vss}
+T {100 k each, sense the} 5940 1360 0 0 0.2 0.2 {}
+T {input common mode} 5940 1380 0 0 0.2 0.2 {}
+N 0 1300 220 1300 {lab=vdd}
+N 220 1300 260 1300 {lab=vdd}
+N 260 1300 420 1300 {lab=vdd}
+N 420 1300 460 1300 {lab=vdd}
+N 460 1300 620 1300 {lab=vdd}
+N 620 1300 660 1300 {lab=vdd}
+N 660 1300 850 1300 {lab=vdd}
+N 850 1300 890 1300 {lab=vdd}
+N 890 1300 1020 1300 {lab=vdd}
+N 1020 1300 1060 1300 {lab=vdd}
+N 1060 1300 1250 1300 {lab=vdd}
+N 1250 1300 1290 1300 {lab=vdd}
+N 1290 1300 1420 1300 {lab=vdd}
+N 1420 1300 1460 1300 {lab=vdd}
+N 1460 1300 1650 1300 {lab=vdd}
+N 1650 1300 1690 1300 {lab=vdd}
+N 1690 1300 1820 1300 {lab=vdd}
+N 1820 1300 1860 1300 {lab=vdd}
+N 1860 1300 2050 1300 {lab=vdd}
+N 2050 1300 2090 1300 {lab=vdd}
+N 2090 1300 2220 1300 {lab=vdd}
+N 2220 1300 2260 1300 {lab=vdd}
+N 2260 1300 2450 1300 {lab=vdd}
+N 2450 1300 2490 1300 {lab=vdd}
+N 2490 1300 2620 1300 {lab=vdd}
+N 2620 1300 2660 1300 {lab=vdd}
+N 2660 1300 2850 1300 {lab=vdd}
+N 2850 1300 2890 1300 {lab=vdd}
+N 2890 1300 3020 1300 {lab=vdd}
+N 3020 1300 3060 1300 {lab=vdd}
+N 3060 1300 3250 1300 {lab=vdd}
+N 3250 1300 3290 1300 {lab=vdd}
+N 3290 1300 3420 1300 {lab=vdd}
+N 3420 1300 3460 1300 {lab=vdd}
+N 3460 1300 3580 1300 {lab=vdd}
+N 3580 1300 3620 1300 {lab=vdd}
+N 3620 1300 3960 1300 {lab=vdd}
+N 3960 1300 4160 1300 {lab=vdd}
+N 4160 1300 4560 1300 {lab=vdd}
+N 4560 1300 4960 1300 {lab=vdd}
+N 0 1920 220 1920 {lab=vss}
+N 220 1920 260 1920 {lab=vss}
+N 260 1920 420 1920 {lab=vss}
+N 420 1920 460 1920 {lab=vss}
+N 460 1920 620 1920 {lab=vss}
+N 620 1920 660 1920 {lab=vss}
+N 660 1920 850 1920 {lab=vss}
+N 850 1920 890 1920 {lab=vss}
+N 890 1920 1020 1920 {lab=vss}
+N 1020 1920 1060 1920 {lab=vss}
+N 1060 1920 1250 1920 {lab=vss}
+N 1250 1920 1290 1920 {lab=vss}
+N 1290 1920 1420 1920 {lab=vss}
+N 1420 1920 1460 1920 {lab=vss}
+N 1460 1920 1650 1920 {lab=vss}
+N 1650 1920 1690 1920 {lab=vss}
+N 1690 1920 1820 1920 {lab=vss}
+N 1820 1920 1860 1920 {lab=vss}
+N 1860 1920 2050 1920 {lab=vss}
+N 2050 1920 2090 1920 {lab=vss}
+N 2090 1920 2220 1920 {lab=vss}
+N 2220 1920 2260 1920 {lab=vss}
+N 2260 1920 2450 1920 {lab=vss}
+N 2450 1920 2490 1920 {lab=vss}
+N 2490 1920 2620 1920 {lab=vss}
+N 2620 1920 2660 1920 {lab=vss}
+N 2660 1920 2850 1920 {lab=vss}
+N 2850 1920 2890 1920 {lab=vss}
+N 2890 1920 3020 1920 {lab=vss}
+N 3020 1920 3060 1920 {lab=vss}
+N 3060 1920 3250 1920 {lab=vss}
+N 3250 1920 3290 1920 {lab=vss}
+N 3290 1920 3420 1920 {lab=vss}
+N 3420 1920 3460 1920 {lab=vss}
+N 3460 1920 3580 1920 {lab=vss}
+N 3580 1920 3620 1920 {lab=vss}
+N 3620 1920 3660 1920 {lab=vss}
+N 3660 1920 4360 1920 {lab=vss}
+N 4360 1920 4760 1920 {lab=vss}
+N 4760 1920 5050 1920 {lab=vss}
+N 5050 1920 5160 1920 {lab=vss}
+N 5160 1920 5360 1920 {lab=vss}
+N 5360 1920 5550 1920 {lab=vss}
+N 5550 1920 5700 1920 {lab=vss}
+N 5700 1920 5860 1920 {lab=vss}
+N 5860 1920 6060 1920 {lab=vss}
