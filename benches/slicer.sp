@@ -97,7 +97,7 @@ echo "clk_to_q_worst = $&worst"
 alter @vpre_p[pwl] = [ 0 0 1n 0 ]
 alter @vpre_n[pwl] = [ 0 0 1n 0 ]
 
-* threshold per code: binary search of the input within 200 mV of code x 3.5 mV, q read after the second evaluation
+* threshold per code: binary search of the input within 250 mV of code x 2.8 mV, q read after the second evaluation
 * Tighten reltol to 1e-4 from here on: at the default the trip point wanders by about a millivolt.
 option reltol=1e-4
 * the first eleven codes run at 1.175 V common mode, the last four at 1.0 and 1.35 V
@@ -137,8 +137,8 @@ while ic < ncode
   let bit = mag - 2*floor(mag/2)
   let bv = bit*vsup
   alter vt0 dc = $&bv
-  let lo = code*0.0035 - 0.2
-  let hi = code*0.0035 + 0.2
+  let lo = code*0.0028 - 0.25
+  let hi = code*0.0028 + 0.25
   let lo0 = lo
   let hi0 = hi
   let k = 0

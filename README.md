@@ -40,7 +40,7 @@ figure comes from a drawn layout yet.
 | Model eye against the lane (model_eye_agreement) | ≤ 20 % | 9.1 % (532.1 mV) | 20.4 % (536.0 mV), missed | 10.5 % (510.0 mV) | model against schematic, lane run |
 | Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 2.96 | 2.63 | 3.37 | schematic, lane run, over the compared words |
 | Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | no figure | model with transistor delays, model bench of the clean-clone CI run; half speed 47.9 and 49.1 ns; at fast the half-speed training ends in failure code 7 and the bench stops (listed) |
-| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | | model with transistor settling, model run; listed in `signoff/pending` |
+| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | | model with transistor settling, model run made before the slicer DAC was redrawn; listed in `signoff/pending`. The redrawn DAC's thresholds now settle in 19.1, 23.4 and 31.0 ns after `en` at typical, slow and fast (schematic, `signoff sim ... bias`), and the model has not been rerun with them |
 | Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | no figure | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, model run |
 | Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.535 | | | schematic, `signoff sim ... tune`, tuning control in d_cosim |
 | Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.003 | | | schematic, same run |

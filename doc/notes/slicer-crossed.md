@@ -13,3 +13,5 @@ The threshold is 2·I·R, with R the res_high_po legs and I the code current mir
 ## Fix
 
 None was made, because neither fix is a one-line sizing change. The latch needs a faster core at slow and cold, for example a wider clock tail or a stronger cross-coupled pair, before the output stages are balanced. The DAC needs a code current that follows 1/R of res_high_po, so that I·R keeps only the transistor spread. Rerun `slicer` and `slicer_dac` of the crossed configuration at slow_cold, slow_fets_fast_passives_cold and fast_fets_slow_passives_hot_low after either change.
+
+The DAC was later redrawn with source and sink arrays on diodes of fixed current (note "Slicer DAC range and wake"). Its range at `slow_fets_fast_passives_cold` is now 233.7 mV on the design bench, and its average step at `fast_fets_slow_passives_hot_low` is 3.80 mV. The latch is unchanged. In netlist copies at `slow_cold`, neither a wider clock tail (W = 12 µm, 333.9 ps) nor a stronger cross-coupled pair (latch NMOS W = 3 µm, 324.3 ps) brought the clock to output near 300 ps.

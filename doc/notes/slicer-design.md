@@ -18,9 +18,9 @@ q is 1 when v(inp) − v(inn) exceeds the threshold at the rising clock edge.
 
 ## Threshold DAC
 
-A W = 1 µm, L = 1 µm mirror of nbias (5 µA) feeds a local diode of 50 units (W = 0.5 µm, L = 1 µm), so each DAC unit carries about 0.1 µA. The magnitude bits switch 1, 2, 4 ... 64 units into a pfet_01v8_lvt diode. Its current is mirrored into ap or an and, through an NMOS copy, sunk from the other leg. The sign is switched at the mirror gates, so no switch carries the code current. The mirrors run at L = 2 µm. MIM capacitors of 100 fF on ap and an and 200 fF on cm hold these nodes against the clock kick of the threshold pair.
+The DAC has a source array of PMOS units (pfet_01v8_lvt, W = 0.42 µm, L = 1 µm) and a sink array of NMOS units (nfet_01v8, W = 0.42 µm, L = 0.5 µm), each of 127 units in binary bits of 1 to 64 units. Every unit has its own switch finger, so each unit sees the same drops. The source array sums into node s, which the sign switches send to ap or an, and the sink array sums into kk, which reaches the other leg through R5 and a transmission gate. Each array hangs on a diode that carries a fixed current from nbias: 15 µA into 56 source units and 21 µA into 88 sink units, about 0.24 µA a unit. The diode gates therefore come back from idle at a rate that does not depend on the code. MIM capacitors of 100 fF on ap and an and 200 fF on cm hold these nodes against the clock kick of the threshold pair.
 
-The step is set by the res_high_po legs and the nbias current. It is 2.1 mV at typical, 2.4 mV at slow and 1.9 mV at fast, averaged over the full range. The step at small codes is about 17% larger than the average because the code current falls slightly as the PMOS diode voltage grows.
+The step is set by the res_high_po legs (5.3 kΩ) and the unit current. It is 2.79 mV at typical, 3.12 mV at slow and 2.41 mV at fast, averaged over the full range. The note "Slicer DAC range and wake" gives the history and the crossed corners.
 
 ## Results
 
@@ -29,38 +29,38 @@ The slicer design bench (`benches/slicer.sp`) drives the inputs from a 1 kΩ sou
 | Figure | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|
 | Clock to q or qn at ±10 mV, worst of 1.0 and 1.35 V common mode (ps) | 219 | 284 | 166 | ≤ 300 at slow |
-| DAC step, average over ±127 (mV) | 2.11 | 2.39 | 1.90 | 1.6 to 4 |
-| DAC step near code 0, codes −2 to +2 (mV) | 2.46 | 2.83 | 2.24 | 1.6 to 4 |
-| DAC step at 1.0 / 1.35 V common mode (mV) | 2.13 / 2.06 | 2.44 / 2.25 | 1.92 / 1.88 | 1.6 to 4 |
-| Threshold at code ±127 (mV) | ±268 | ±303 | ±241 | ≥ ±200 |
-| Threshold at code 0 (mV) | 0.0 | 0.0 | 0.0 | |
-| Static step ap − an over all codes, min / max (mV) | 2.01 / 2.49 | 2.27 / 2.85 | 1.80 / 2.27 | monotonic |
-| Threshold shift with the previous decision (mV) | 0.15 | 0.15 | 0.17 | |
-| Input capacitance at 800 MHz, reset / evaluate (fF) | 2.6 / 4.0 | 2.8 / 4.2 | 2.4 / 3.9 | ≤ 10 |
+| DAC step, average over ±127 (mV) | 2.79 | 3.12 | 2.54 | ≤ 4 |
+| DAC step near code 0, codes −2 to +2 (mV) | 2.95 | 3.25 | 2.80 | ≤ 4 |
+| DAC step at 1.0 / 1.35 V common mode (mV) | 3.18 / 2.60 | 3.85 / 2.82 | 2.72 / 2.42 | ≤ 4 |
+| Threshold at code ±127 (mV) | ±353.7 | ±396.2 | ±322.5 | ≥ ±200 |
+| Threshold at code 0 (mV) | −0.27 | −0.07 | −0.46 | |
+| Static step ap − an over all codes, min / max (mV) | 2.52 / 2.79 | 2.75 / 3.19 | 2.34 / 2.56 | monotonic |
+| Threshold shift with the previous decision (mV) | 0.10 | 0.15 | 0.12 | |
+| Input capacitance at 800 MHz, reset / evaluate (fF) | 2.5 / 4.0 | 2.8 / 4.2 | 2.4 / 3.9 | ≤ 10 |
 | Clock pin capacitance, reset / evaluate (fF) | 12 / 15 | 12 / 15 | 12 / 15 | |
-| Supply power at 800 MHz, decision toggling, code 0 / 127 (µW) | 212 / 229 | 201 / 216 | 227 / 247 | 500 a slicer |
+| Supply power at 800 MHz, decision toggling, code 0 / 127 (µW) | 267 / 274 | 253 / 258 | 289 / 298 | 500 a slicer |
 
-The sampled codes (0, ±1, ±2, ±32, ±64, ±127) are monotonic at every corner, and the static sweep of ap − an rises at every one of the 255 codes at every corner. Nominal models only: no mismatch sample was run, so the offset at code 0 is the systematic one. The supply power excludes the clock pin, which the clock buffers drive.
+The sampled codes (0, ±1, ±2, ±32, ±64, ±127) are monotonic at every corner, and the static sweep of ap − an rises at every one of the 255 codes at every corner. Nominal models only: no mismatch sample was run, so the offset at code 0 is the systematic one. The supply power excludes the clock pin, which the clock buffers drive, and includes the 41 µA that the DAC's diodes draw at every code. The figures come from the runs of the redrawn DAC described in the note "Slicer DAC range and wake".
 
 ## Threshold per code at the typical corner
 
-Thresholds in mV for codes 0 to 127 (thr7 = 1). A code with thr7 = 0 gives the same magnitude with a negative sign. The values are ap − an from the static sweep, scaled by the ratio of the measured threshold to ap − an at the sampled codes (1.008 to 1.022). At the sampled codes the table equals the transient search within 0.1 mV.
+Thresholds in mV for codes 0 to 127 (thr7 = 1). A code with thr7 = 0 gives the same magnitude with a negative sign. The values are ap − an from the static sweep at typical, scaled by the ratio of the measured threshold to ap − an at the sampled codes (1.02 to 1.10, interpolated in code). The systematic offset at code 0 is left out.
 
 | code | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.0 | 2.5 | 4.9 | 7.3 | 9.5 | 11.8 | 14.1 | 16.3 |
-| 8 | 18.6 | 20.8 | 23.0 | 25.2 | 27.4 | 29.6 | 31.8 | 34.0 |
-| 16 | 36.2 | 38.4 | 40.5 | 42.7 | 44.9 | 47.1 | 49.2 | 51.4 |
-| 24 | 53.5 | 55.7 | 57.8 | 60.0 | 62.1 | 64.3 | 66.4 | 68.5 |
-| 32 | 70.7 | 72.8 | 75.0 | 77.1 | 79.2 | 81.4 | 83.5 | 85.7 |
-| 40 | 87.8 | 89.9 | 92.1 | 94.2 | 96.3 | 98.4 | 100.6 | 102.7 |
-| 48 | 104.8 | 106.9 | 109.1 | 111.2 | 113.3 | 115.4 | 117.5 | 119.7 |
-| 56 | 121.8 | 123.9 | 126.0 | 128.1 | 130.2 | 132.3 | 134.4 | 136.5 |
-| 64 | 138.6 | 140.7 | 142.8 | 144.9 | 147.0 | 149.1 | 151.2 | 153.3 |
-| 72 | 155.4 | 157.5 | 159.6 | 161.7 | 163.8 | 165.9 | 168.0 | 170.0 |
-| 80 | 172.1 | 174.2 | 176.3 | 178.4 | 180.4 | 182.5 | 184.6 | 186.7 |
-| 88 | 188.7 | 190.8 | 192.9 | 194.9 | 197.0 | 199.1 | 201.1 | 203.2 |
-| 96 | 205.3 | 207.3 | 209.4 | 211.4 | 213.5 | 215.5 | 217.6 | 219.6 |
-| 104 | 221.7 | 223.7 | 225.8 | 227.8 | 229.8 | 231.9 | 233.9 | 235.9 |
-| 112 | 238.0 | 240.0 | 242.0 | 244.1 | 246.1 | 248.1 | 250.1 | 252.2 |
-| 120 | 254.2 | 256.2 | 258.2 | 260.2 | 262.2 | 264.2 | 266.2 | 268.3 |
+| 0 | 0.0 | 3.1 | 5.9 | 8.8 | 11.7 | 14.6 | 17.5 | 20.4 |
+| 8 | 23.3 | 26.2 | 29.1 | 31.9 | 34.8 | 37.7 | 40.5 | 43.3 |
+| 16 | 46.2 | 49.0 | 51.8 | 54.6 | 57.4 | 60.2 | 63.0 | 65.8 |
+| 24 | 68.6 | 71.4 | 74.2 | 76.9 | 79.7 | 82.4 | 85.1 | 87.9 |
+| 32 | 90.6 | 93.4 | 96.2 | 99.1 | 101.9 | 104.7 | 107.5 | 110.3 |
+| 40 | 113.1 | 116.0 | 118.8 | 121.6 | 124.4 | 127.2 | 130.0 | 132.8 |
+| 48 | 135.6 | 138.4 | 141.1 | 143.9 | 146.7 | 149.5 | 152.3 | 155.1 |
+| 56 | 157.8 | 160.6 | 163.4 | 166.1 | 168.9 | 171.6 | 174.4 | 177.2 |
+| 64 | 179.9 | 182.7 | 185.5 | 188.3 | 191.0 | 193.8 | 196.6 | 199.4 |
+| 72 | 202.1 | 204.9 | 207.7 | 210.4 | 213.2 | 216.0 | 218.8 | 221.5 |
+| 80 | 224.3 | 227.0 | 229.8 | 232.6 | 235.3 | 238.1 | 240.9 | 243.6 |
+| 88 | 246.4 | 249.1 | 251.9 | 254.7 | 257.4 | 260.2 | 262.9 | 265.7 |
+| 96 | 268.5 | 271.2 | 274.0 | 276.7 | 279.5 | 282.2 | 285.0 | 287.7 |
+| 104 | 290.5 | 293.3 | 296.0 | 298.8 | 301.5 | 304.3 | 307.0 | 309.8 |
+| 112 | 312.5 | 315.3 | 318.0 | 320.8 | 323.5 | 326.3 | 329.0 | 331.8 |
+| 120 | 334.5 | 337.3 | 340.0 | 342.7 | 345.5 | 348.2 | 351.0 | 353.7 |
