@@ -11,15 +11,10 @@ Threshold trim of four slicers by the logic's search
 .param middle_n = -27m
 .param swing = 40m
 
-* Ramp the input from the middle - 16 mV to the middle + 16 mV with the codes held, 2.5 mV a
-* cycle outside +-6 mV and 0.5 mV a cycle inside. The times follow the driver's MEASURE_NS
-* (2200 ns), its two warm-up cycles and the d_cosim delay of one period.
-.param period = 1.25n
-.param t_measure = {2200n + period}
-.param t_ramp = {t_measure + 2 * period}
-.param t_fine = {t_ramp + 4 * period}
-.param t_coarse = {t_fine + 24 * period}
-.param t_ramp_end = {t_coarse + 4 * period}
+* Trip levels about the middle, in steps of 0.125 mV, and a bound on the run; the driver
+* ends it when it has measured the trips
+.param step = 0.125m
+.param t_stop = 14u
 
 * supplies
 vdd vdd 0 {vdd}
@@ -50,25 +45,45 @@ vrst rst 0 pwl(0 0 5n 0 5.1n {vdd})
 abridge_in [rst q_even_plus q_even_minus q_odd_plus q_odd_minus] [d_rst d_q_even_plus d_q_even_minus d_q_odd_plus d_q_odd_minus] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 adriver [d_rst d_q_even_plus d_q_even_minus d_q_odd_plus d_q_odd_minus]
-+ [d_clk d_clkb d_data
++ [d_clk d_clkb d_data d_test
++ d_level_plus_7 d_level_plus_6 d_level_plus_5 d_level_plus_4 d_level_plus_3 d_level_plus_2 d_level_plus_1 d_level_plus_0
++ d_level_minus_7 d_level_minus_6 d_level_minus_5 d_level_minus_4 d_level_minus_3 d_level_minus_2 d_level_minus_1 d_level_minus_0
 + d_thr_even_plus_7 d_thr_even_plus_6 d_thr_even_plus_5 d_thr_even_plus_4 d_thr_even_plus_3 d_thr_even_plus_2 d_thr_even_plus_1 d_thr_even_plus_0
 + d_thr_even_minus_7 d_thr_even_minus_6 d_thr_even_minus_5 d_thr_even_minus_4 d_thr_even_minus_3 d_thr_even_minus_2 d_thr_even_minus_1 d_thr_even_minus_0
 + d_thr_odd_plus_7 d_thr_odd_plus_6 d_thr_odd_plus_5 d_thr_odd_plus_4 d_thr_odd_plus_3 d_thr_odd_plus_2 d_thr_odd_plus_1 d_thr_odd_plus_0
 + d_thr_odd_minus_7 d_thr_odd_minus_6 d_thr_odd_minus_5 d_thr_odd_minus_4 d_thr_odd_minus_3 d_thr_odd_minus_2 d_thr_odd_minus_1 d_thr_odd_minus_0
-+ d_measure d_done d_fail] driver
++ d_trip_even_plus_7 d_trip_even_plus_6 d_trip_even_plus_5 d_trip_even_plus_4 d_trip_even_plus_3 d_trip_even_plus_2 d_trip_even_plus_1 d_trip_even_plus_0
++ d_trip_even_minus_7 d_trip_even_minus_6 d_trip_even_minus_5 d_trip_even_minus_4 d_trip_even_minus_3 d_trip_even_minus_2 d_trip_even_minus_1 d_trip_even_minus_0
++ d_trip_odd_plus_7 d_trip_odd_plus_6 d_trip_odd_plus_5 d_trip_odd_plus_4 d_trip_odd_plus_3 d_trip_odd_plus_2 d_trip_odd_plus_1 d_trip_odd_plus_0
++ d_trip_odd_minus_7 d_trip_odd_minus_6 d_trip_odd_minus_5 d_trip_odd_minus_4 d_trip_odd_minus_3 d_trip_odd_minus_2 d_trip_odd_minus_1 d_trip_odd_minus_0
++ d_measure d_done d_fail d_complete] driver
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_top.vvp"] delay=1.25n
 
-* code bits and status at CMOS levels
-abridge_code [d_thr_even_plus_7 d_thr_even_plus_6 d_thr_even_plus_5 d_thr_even_plus_4 d_thr_even_plus_3 d_thr_even_plus_2 d_thr_even_plus_1 d_thr_even_plus_0
+* code bits, trip levels and status at CMOS levels
+abridge_code [d_test
++ d_level_plus_7 d_level_plus_6 d_level_plus_5 d_level_plus_4 d_level_plus_3 d_level_plus_2 d_level_plus_1 d_level_plus_0
++ d_level_minus_7 d_level_minus_6 d_level_minus_5 d_level_minus_4 d_level_minus_3 d_level_minus_2 d_level_minus_1 d_level_minus_0
++ d_thr_even_plus_7 d_thr_even_plus_6 d_thr_even_plus_5 d_thr_even_plus_4 d_thr_even_plus_3 d_thr_even_plus_2 d_thr_even_plus_1 d_thr_even_plus_0
 + d_thr_even_minus_7 d_thr_even_minus_6 d_thr_even_minus_5 d_thr_even_minus_4 d_thr_even_minus_3 d_thr_even_minus_2 d_thr_even_minus_1 d_thr_even_minus_0
 + d_thr_odd_plus_7 d_thr_odd_plus_6 d_thr_odd_plus_5 d_thr_odd_plus_4 d_thr_odd_plus_3 d_thr_odd_plus_2 d_thr_odd_plus_1 d_thr_odd_plus_0
 + d_thr_odd_minus_7 d_thr_odd_minus_6 d_thr_odd_minus_5 d_thr_odd_minus_4 d_thr_odd_minus_3 d_thr_odd_minus_2 d_thr_odd_minus_1 d_thr_odd_minus_0
-+ d_measure d_done d_fail]
-+ [thr_even_plus_7 thr_even_plus_6 thr_even_plus_5 thr_even_plus_4 thr_even_plus_3 thr_even_plus_2 thr_even_plus_1 thr_even_plus_0
++ d_trip_even_plus_7 d_trip_even_plus_6 d_trip_even_plus_5 d_trip_even_plus_4 d_trip_even_plus_3 d_trip_even_plus_2 d_trip_even_plus_1 d_trip_even_plus_0
++ d_trip_even_minus_7 d_trip_even_minus_6 d_trip_even_minus_5 d_trip_even_minus_4 d_trip_even_minus_3 d_trip_even_minus_2 d_trip_even_minus_1 d_trip_even_minus_0
++ d_trip_odd_plus_7 d_trip_odd_plus_6 d_trip_odd_plus_5 d_trip_odd_plus_4 d_trip_odd_plus_3 d_trip_odd_plus_2 d_trip_odd_plus_1 d_trip_odd_plus_0
++ d_trip_odd_minus_7 d_trip_odd_minus_6 d_trip_odd_minus_5 d_trip_odd_minus_4 d_trip_odd_minus_3 d_trip_odd_minus_2 d_trip_odd_minus_1 d_trip_odd_minus_0
++ d_measure d_done d_fail d_complete]
++ [test
++ level_plus_7 level_plus_6 level_plus_5 level_plus_4 level_plus_3 level_plus_2 level_plus_1 level_plus_0
++ level_minus_7 level_minus_6 level_minus_5 level_minus_4 level_minus_3 level_minus_2 level_minus_1 level_minus_0
++ thr_even_plus_7 thr_even_plus_6 thr_even_plus_5 thr_even_plus_4 thr_even_plus_3 thr_even_plus_2 thr_even_plus_1 thr_even_plus_0
 + thr_even_minus_7 thr_even_minus_6 thr_even_minus_5 thr_even_minus_4 thr_even_minus_3 thr_even_minus_2 thr_even_minus_1 thr_even_minus_0
 + thr_odd_plus_7 thr_odd_plus_6 thr_odd_plus_5 thr_odd_plus_4 thr_odd_plus_3 thr_odd_plus_2 thr_odd_plus_1 thr_odd_plus_0
 + thr_odd_minus_7 thr_odd_minus_6 thr_odd_minus_5 thr_odd_minus_4 thr_odd_minus_3 thr_odd_minus_2 thr_odd_minus_1 thr_odd_minus_0
-+ measure done fail] bridge_code
++ trip_even_plus_7 trip_even_plus_6 trip_even_plus_5 trip_even_plus_4 trip_even_plus_3 trip_even_plus_2 trip_even_plus_1 trip_even_plus_0
++ trip_even_minus_7 trip_even_minus_6 trip_even_minus_5 trip_even_minus_4 trip_even_minus_3 trip_even_minus_2 trip_even_minus_1 trip_even_minus_0
++ trip_odd_plus_7 trip_odd_plus_6 trip_odd_plus_5 trip_odd_plus_4 trip_odd_plus_3 trip_odd_plus_2 trip_odd_plus_1 trip_odd_plus_0
++ trip_odd_minus_7 trip_odd_minus_6 trip_odd_minus_5 trip_odd_minus_4 trip_odd_minus_3 trip_odd_minus_2 trip_odd_minus_1 trip_odd_minus_0
++ measure done fail complete] bridge_code
 .model bridge_code dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Give the half-rate clocks real edges through two inverters each, even slicers on clk and odd
@@ -84,8 +99,9 @@ cw_clkb clkb 0 20f
 
 * Drive each pair's inputs with its own eye, as the CTLE output would through its output
 * resistance and 48 fF (drain, load and wire), plus 8 fF for the other pair's inputs. The p
-* slicers and the n slicers get separate sources so that both searches run at once. The
-* series sources add the ramp.
+* slicers and the n slicers get separate sources so that both searches run at once. While test
+* is high, the series sources lift the low level of the eye to the middle plus the trip level,
+* a signed byte in steps of 0.125 mV, level_plus for the p pair and level_minus for the n pair.
 abridge_pp [d_data] [pp_level] level_pp
 abridge_pn [d_data] [pn_level] level_pn
 abridge_np [d_data] [np_level] level_np
@@ -94,14 +110,14 @@ abridge_nn [d_data] [nn_level] level_nn
 .model level_pn dac_bridge out_low={vcm - (middle_p - swing) / 2} out_high={vcm - (middle_p + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
 .model level_np dac_bridge out_low={vcm + (middle_n - swing) / 2} out_high={vcm + (middle_n + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
 .model level_nn dac_bridge out_low={vcm - (middle_n - swing) / 2} out_high={vcm - (middle_n + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
-vramp_pp pp_src pp_level pwl(0 0 {t_measure - 10n} 0 {t_measure - 9n} {(swing - 16m) / 2} {t_ramp} {(swing - 16m) / 2}
-+ {t_fine} {(swing - 6m) / 2} {t_coarse} {(swing + 6m) / 2} {t_ramp_end} {(swing + 16m) / 2})
-vramp_pn pn_level pn_src pwl(0 0 {t_measure - 10n} 0 {t_measure - 9n} {(swing - 16m) / 2} {t_ramp} {(swing - 16m) / 2}
-+ {t_fine} {(swing - 6m) / 2} {t_coarse} {(swing + 6m) / 2} {t_ramp_end} {(swing + 16m) / 2})
-vramp_np np_src np_level pwl(0 0 {t_measure - 10n} 0 {t_measure - 9n} {(swing - 16m) / 2} {t_ramp} {(swing - 16m) / 2}
-+ {t_fine} {(swing - 6m) / 2} {t_coarse} {(swing + 6m) / 2} {t_ramp_end} {(swing + 16m) / 2})
-vramp_nn nn_level nn_src pwl(0 0 {t_measure - 10n} 0 {t_measure - 9n} {(swing - 16m) / 2} {t_ramp} {(swing - 16m) / 2}
-+ {t_fine} {(swing - 6m) / 2} {t_coarse} {(swing + 6m) / 2} {t_ramp_end} {(swing + 16m) / 2})
+blift_p lift_p 0 v = v(test) / vdd * (swing + step * (-128 * v(level_plus_7) + 64 * v(level_plus_6) + 32 * v(level_plus_5)
++ + 16 * v(level_plus_4) + 8 * v(level_plus_3) + 4 * v(level_plus_2) + 2 * v(level_plus_1) + v(level_plus_0)) / vdd) / 2
+blift_n lift_n 0 v = v(test) / vdd * (swing + step * (-128 * v(level_minus_7) + 64 * v(level_minus_6) + 32 * v(level_minus_5)
++ + 16 * v(level_minus_4) + 8 * v(level_minus_3) + 4 * v(level_minus_2) + 2 * v(level_minus_1) + v(level_minus_0)) / vdd) / 2
+epp pp_src pp_level lift_p 0 1
+epn pn_level pn_src lift_p 0 1
+enp np_src np_level lift_n 0 1
+enn nn_level nn_src lift_n 0 1
 rpp pp_src inp_p {rsrc}
 rpn pn_src inn_p {rsrc}
 rnp np_src inp_n {rsrc}
@@ -131,15 +147,15 @@ xlon q_odd_minus vdd 0 decision_load
 .nodeset v(xsop.cm)=1.17 v(xsop.ap)=1.17 v(xsop.an)=1.17
 .nodeset v(xson.cm)=1.17 v(xson.ap)=1.17 v(xson.an)=1.17
 
-.csparam t_ramp = {t_ramp}
-.csparam t_ramp_end = {t_ramp_end}
+.csparam t_stop = {t_stop}
+.csparam step = {step}
 .csparam middle_p = {middle_p}
 .csparam middle_n = {middle_n}
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
-save q_even_plus q_even_minus q_odd_plus q_odd_minus pp_src pn_src np_src nn_src measure done fail
+save q_even_plus q_even_minus q_odd_plus q_odd_minus measure done fail complete
 + thr_even_plus_7 thr_even_plus_6 thr_even_plus_5 thr_even_plus_4
 + thr_even_plus_3 thr_even_plus_2 thr_even_plus_1 thr_even_plus_0
 + thr_even_minus_7 thr_even_minus_6 thr_even_minus_5 thr_even_minus_4
@@ -148,93 +164,76 @@ save q_even_plus q_even_minus q_odd_plus q_odd_minus pp_src pn_src np_src nn_src
 + thr_odd_plus_3 thr_odd_plus_2 thr_odd_plus_1 thr_odd_plus_0
 + thr_odd_minus_7 thr_odd_minus_6 thr_odd_minus_5 thr_odd_minus_4
 + thr_odd_minus_3 thr_odd_minus_2 thr_odd_minus_1 thr_odd_minus_0
-* Keep the default tolerances. With mismatch, reltol = 3e-3 and device bypass together moved
-* trip points by up to 11 mV, and bypass alone by up to 0.5 mV.
-option klu
-let t_stop = t_ramp_end + 4n
++ trip_even_plus_7 trip_even_plus_6 trip_even_plus_5 trip_even_plus_4
++ trip_even_plus_3 trip_even_plus_2 trip_even_plus_1 trip_even_plus_0
++ trip_even_minus_7 trip_even_minus_6 trip_even_minus_5 trip_even_minus_4
++ trip_even_minus_3 trip_even_minus_2 trip_even_minus_1 trip_even_minus_0
++ trip_odd_plus_7 trip_odd_plus_6 trip_odd_plus_5 trip_odd_plus_4
++ trip_odd_plus_3 trip_odd_plus_2 trip_odd_plus_1 trip_odd_plus_0
++ trip_odd_minus_7 trip_odd_minus_6 trip_odd_minus_5 trip_odd_minus_4
++ trip_odd_minus_3 trip_odd_minus_2 trip_odd_minus_1 trip_odd_minus_0
+* Trip points need reltol = 1e-4 on mismatch samples: at the default the effective threshold
+* wandered by several millivolts. Device bypass moved trip points by up to 0.5 mV.
+option klu reltol=1e-4
+stop when v(complete) > 0.9
 tran 1n $&t_stop
 let half = supply / 2
+let last = length(time) - 1
+let t_read = time[last] - 0.5n
 
-* Check that every search ended with a passing range before the ramp and held its code
-let at_start = -100
-let at_end = -100
-let done_start = -100
-let fail_start = -100
-meas tran at_start find v(measure) at=$&t_ramp
-meas tran at_end find v(measure) at=$&t_ramp_end
-meas tran done_start find v(done) at=$&t_ramp
-meas tran fail_start find v(fail) at=$&t_ramp
-if fail_start lt -50 | fail_start gt half
-  echo "error: a search found no passing code or ended after the ramp start"
+* Check that the driver finished and every search ended with a passing range
+let complete_end = v(complete)[last]
+let done_end = v(done)[last]
+let fail_end = v(fail)[last]
+if complete_end lt half
+  echo "error: the driver did not finish within the run"
   quit 1
 end
-if done_start lt half | at_start lt half | at_end lt half
-  echo "error: the searches did not hold their codes through the ramp"
+if fail_end gt half | done_end lt half
+  echo "error: a search found no passing code"
   quit 1
 end
 
-* source level of each slicer's pair and the middle it is trimmed to
-let level_even_plus = v(pp_src) - v(pn_src)
-let level_odd_plus = v(pp_src) - v(pn_src)
-let level_even_minus = v(np_src) - v(nn_src)
-let level_odd_minus = v(np_src) - v(nn_src)
+* middle of each slicer's eye
 let middle_even_plus = middle_p
 let middle_odd_plus = middle_p
 let middle_even_minus = middle_n
 let middle_odd_minus = middle_n
 
-* Read each slicer's code, then its trip point: the first decision 1 on the ramp, taken midway
-* between the source level at that decision's clock edge and one cycle before
+* Read each slicer's code and its trip level, a signed byte in steps of 0.125 mV, which the
+* driver set 2 ns before it ended the run
 let worst = 0
 foreach s even_plus even_minus odd_plus odd_minus
   let code = 0
-  foreach b 6 5 4 3 2 1 0
+  let level = 0
+  foreach b 7 6 5 4 3 2 1 0
     let bit = -100
-    meas tran bit find v(thr_{$s}_{$b}) at=$&t_ramp
-    if bit lt -50
-      echo "error: code bit $b of $s not read"
+    meas tran bit find v(thr_{$s}_{$b}) at=$&t_read
+    let trip_bit = -100
+    meas tran trip_bit find v(trip_{$s}_{$b}) at=$&t_read
+    if bit lt -50 | trip_bit lt -50
+      echo "error: bit $b of $s not read"
       quit 1
     end
-    let code = code + (bit gt half) * 2 ^ $b
-  end
-  let sign = -100
-  meas tran sign find v(thr_{$s}_7) at=$&t_ramp
-  if sign lt -50
-    echo "error: code sign of $s not read"
-    quit 1
+    if $b lt 7
+      let code = code + (bit gt half) * 2 ^ $b
+      let level = level + (trip_bit gt half) * 2 ^ $b
+    else
+      let sign = bit
+      let level = level - (trip_bit gt half) * 128
+    end
   end
   if sign lt half
     let code = -code
   end
   echo "code_{$s} = $&code"
-
-  let q_start = -100
-  meas tran q_start find v(q_{$s}) at=$&t_ramp
-  if q_start lt -50 | q_start gt half
-    echo "error: $s decides 1 at the ramp start, so its trip lies more than 16 mV below the middle"
+  if abs(level) gt 126
+    echo "error: the trip of $s lies more than 16 mV from the middle"
     quit 1
   end
-  let t_rise = -1
-  meas tran t_rise when v(q_{$s})=$&half rise=1 from=$&t_ramp to=$&t_ramp_end
-  if t_rise lt t_ramp
-    echo "error: $s never decides 1 on the ramp, so its trip lies more than 16 mV above the middle"
-    quit 1
-  end
-
-  * the clock edge lies 0.2 to 0.45 ns before q rises
-  let t_edge = t_rise - 350p
-  let t_before = t_edge - 1.25n
-  let level = -100
-  let before = -100
-  meas tran level find level_{$s} at=$&t_edge
-  meas tran before find level_{$s} at=$&t_before
-  if level lt -50 | before lt -50
-    echo "error: source level of $s not read"
-    quit 1
-  end
-  let trip = (level + before) / 2
-  let trip_mv = trip * 1000
-  let residual = abs(trip - middle_{$s}) * 1000
+  let trip = step * level
+  let residual = abs(trip) * 1000
+  let trip_mv = (trip + middle_{$s}) * 1000
   echo "trip_{$s}_mv = $&trip_mv"
   echo "residual_{$s}_mv = $&residual"
   if residual gt worst
