@@ -47,7 +47,8 @@ figure comes from a drawn layout yet.
 | Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json` |
 | Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, `signoff sim ... channel` |
 | Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, `signoff sim ... demux` |
-| Trim residual, logic flow and the rows of the drawn CTLE | | | | | not built yet, listed in `signoff/pending` |
+| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.875 (10 samples) | 3.875 (2 samples) | 2.875 (2 samples) | schematic, `signoff sim signoff/slice.toml trim --corner X --samples N -j 2`; ten samples at slow and fast not run yet (listed) |
+| Logic flow and the rows of the drawn CTLE | | | | | not built yet, listed in `signoff/pending` |
 
 Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
 and ngspice devices are silent in a transient. Error rates from the model are estimates that assume 2 mV rms

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the driver waiting 40 ns after each code change, the trim bench's residual missed 5 mV on 2 of 10 mismatch samples at the typical corner and on 4 of 10 at the fast corner (schematic, `signoff sim` with `--samples 10`). Without mismatch the residual is 2.0 mV at typical.
+With the earlier driver, which judged each probe 40 ns after its code change, the trim bench's residual missed 5 mV on 2 of 10 mismatch samples at the typical corner and on 4 of 10 at the fast corner (schematic, `signoff sim` with `--samples 10`, the deck as it then stood). Without mismatch the residual was 2.0 mV at typical.
 
 | Corner | Residual over 10 samples | Samples above 5 mV |
 |---|---|---|
@@ -14,6 +14,8 @@ With the driver waiting 40 ns after each code change, the trim bench's residual 
 
 The largest part is DAC settling (see the note on DAC settling). The passing range of a slicer has one edge near code zero, where the DAC runs at a few hundred nanoamperes and its last millivolts settle over 50 to 100 ns, slowest after a change of sign. A probe judged 40 ns after its code change sees a threshold short of its code, so that edge lands one to three codes off and the middle moves by half as much. The fast corner at −20 °C is hit hardest. On fast sample 2 the worst slicer's passing range was −24 to 7 with a 40 ns wait and −21 to 9 with a 200 ns wait, and the sample's residual fell from 8.59 mV to 2.52 mV.
 
+The 40 ns did not match the logic. The training sequencer judges decisions from about 72 ns to about 236 ns after each code change (see the note on the probe window), so the earlier bench judged the DAC earlier in its settling than the logic does.
+
 Two smaller parts remain with a long wait.
 
 - The search returns the middle code of the passing range, rounded down. With both edges resolved to one code and the rounding, the middle can be one step (2 to 2.8 mV) from the middle of the eye.
@@ -21,4 +23,10 @@ Two smaller parts remain with a long wait.
 
 ## Fix
 
-Give the threshold probes a longer wait after each code change. The training sequencer waits four word clocks (40 ns) before it counts, which the trim bench copies. A wait of 200 ns (twenty word clocks) removes most of the settling error and adds about 6 µs to each threshold search. Once the sequencer waits longer, set the driver's `SETTLE_NS` and the deck's ramp start to the same wait. A DAC diode that never runs below a few microamperes, or larger unit mirrors, would shorten the settling and shrink the bit-weight error as well.
+The driver now judges each probe over the sequencer's window, with a warm-up cycle and two counted cycles 72 ns after the code change and again ending 236 ns after it, at reltol = 1e-4. The residual then meets 5 mV on all ten typical samples (schematic, `signoff sim signoff/slice.toml trim --corner typical --samples 10 -j 2`).
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Residual (mV) | 3.375 | 4.125 | 2.125 | 2.375 | 4.875 | 3.625 | 1.875 | 2.125 | 1.625 | 1.125 |
+
+The worst sample sits 0.125 mV inside the limit, which is about the resolution of the trip search, so the row has no margin. At slow and fast only samples 1 and 2 have run with the current driver (same command with `--samples 2`): 3.875 and 2.875 mV at slow, 2.625 and 2.875 mV at fast. Ten samples at slow and fast have not been run. If you need margin, let the sequencer wait longer before it judges a probe, or give the DAC diode a standing current so that small codes settle faster. A DAC with finer steps or matched bit weights shrinks the two smaller parts.

@@ -2,19 +2,33 @@
 
 ## Symptom
 
-The first complete trim deck ran 8 min 48 s for one sample at the typical corner. The row needs ten samples at each of three corners, and a fault reruns them all.
+The first complete trim deck was recorded at 8 min 48 s for one sample at the typical corner. The row needs ten samples at each of three corners, and a fault reruns them all. Before the bench entered the configuration, the deck as it stood, with reltol = 1e-4 set as the note on tolerances asks, took 7 min 15 s of CPU for typical mismatch samples 1 and 2 together, 3.6 min a sample (`signoff sim ... trim --corner typical --samples 2 -j 2`, on a machine shared with other jobs).
 
 ## Cause
 
-Each clock cycle of four slicers costs about one CPU second. ngspice takes about 90 time points a cycle while the latches regenerate, at nearly four Newton iterations each, and one iteration of the four slicers with their DACs costs about 2 ms. One slicer clocked for 1 µs alone takes 40 s. The search itself cannot be shortened: the threshold search probes 33 codes in its coarse scan and up to six more while it refines the two edges, and the DAC needs tens of nanoseconds at each new code (see the note on DAC settling).
+Clocked cycles cost most. In a profile of that deck (typical sample 1, one ngspice run), a probe of five clocked cycles and 40 ns with the clocks stopped took about 5 s of CPU, of which the 40 ns took about 0.25 s.
+
+ngspice also lowers trtol from 7 to 1 whenever XSPICE devices are present, and prints "Reducing trtol to 1 for xspice 'A' devices". That is why raising trtol changed nothing. `option xtrtol=7` restores 7.
 
 ## Fix
 
-The bench spends its clock cycles only where a decision is counted.
+The driver spends its clock cycles only where a decision is needed.
 
-- The driver stops both slicer clocks while the DAC settles for 40 ns after each code change. With no edges, ngspice steps at its 1 ns limit.
-- Each probe gets one warm-up cycle and four counted decisions per slicer, two of each level.
-- The p slicers and the n slicers have separate sources, each with its own eye middle, so the four searches run at the same time.
-- The trip ramp takes 36 cycles: 2.5 mV a cycle out to ±16 mV and 0.5 mV a cycle within ±6 mV of the middle.
+- The clocks stop wherever nothing is decided: while a code settles, between the two windows of a probe, and between the steps of the trip search.
+- A probe on which every busy search has failed in its first window skips the second. On typical samples 1 and 2, 26 of the 39 probes ended after one window.
+- The trip comes from seven halvings of ±16 mV, two cycles each, instead of a ramp of 36 cycles.
+- The deck stops the transient as soon as the driver raises `complete`.
 
-That is 231 clocked cycles. Looser tolerances were tried and rejected: reltol = 3e-3 with device bypass halved the time and agreed within 0.05 mV on nominal devices, but with mismatch it moved trip points by up to 11 mV. The bench needs reltol = 1e-4 instead (see the note on tolerances), which doubles the time of each cycle. Check any change of tolerance on mismatch samples, not on the nominal netlist.
+The probes now judge the window of decisions that the training sequencer judges (see the note on the probe window), which adds a second window of three cycles to every probe that some search passes, and the codes are held for 1 µs before the trip search. The net run time is 7 min 9 s of CPU for typical samples 1 and 2 together, 3.6 min a sample, so the aim of 3 min a sample is not met. Later runs on the same shared machine took 38 min 30 s for ten typical samples, 6 min 36 s for two slow samples and 7 min 37 s for two fast samples.
+
+## Tried and not kept
+
+| Change | CPU for typical samples 1 and 2 | Effect on the figures | Kept |
+|---|---|---|---|
+| none (bench as committed) | 7 min 9 s | reference | yes |
+| longest step 2.5 ns, d_cosim delay of two periods | 7 min 3 s | one trip 0.25 mV apart, codes equal | no, too little gained |
+| `xtrtol=7` | 4 min 48 s | 2 of 8 codes one step apart (an edge probe decided the other way), one trip at an unchanged code 0.25 mV apart | no, not checked against a converged run |
+| `xtrtol=0.5`, meant as a tighter reference | none | the transient stopped at 10 ps on "timestep too small" | no |
+| no warm-up cycle before a decision | not timed | trips up to 0.75 mV from those with a warm-up cycle, which agree with the ramp | no |
+
+`xtrtol=7` would bring a sample to about 2.4 min. Before you adopt it, compare it on mismatch samples with a run whose time steps are known to be small enough, for instance a shorter longest step at the default trtol, and keep it only if the codes and trips agree.
