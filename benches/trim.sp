@@ -173,7 +173,7 @@ save q_even_plus q_even_minus q_odd_plus q_odd_minus measure done fail complete
 + trip_odd_minus_7 trip_odd_minus_6 trip_odd_minus_5 trip_odd_minus_4
 + trip_odd_minus_3 trip_odd_minus_2 trip_odd_minus_1 trip_odd_minus_0
 * Trip points need reltol = 1e-4 on mismatch samples: at the default the effective threshold
-* wandered by several millivolts. Device bypass moved trip points by up to 0.5 mV.
+* wandered by several millivolts. Turning device bypass on moved trip points by up to 0.5 mV.
 option klu reltol=1e-4
 stop when v(complete) > 0.9
 tran 1n $&t_stop

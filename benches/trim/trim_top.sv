@@ -267,6 +267,7 @@ module trim_top #(
         // as the DAC moves one way while it settles. A probe on which every
         // busy search already failed needs no second window.
         while (|busy) begin
+            // first counted bit of each phase by the sign of its code
             errors = '0;
             lead   = {!code[23], !code[7]};
             data   = !lead[0];

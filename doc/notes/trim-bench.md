@@ -39,7 +39,7 @@ The driver (`benches/trim/trim_top.sv`, compiled by `make rtl` into `build/rtl/t
 
 The training sequencer applies a new code, waits, seeds the PRBS checker from one word and counts sixteen words. The first decision that enters its verdict is the oldest of the seven seed bits, about 72 ns after the code change at the least favourable phase of the word clock, and the last is the newest bit of the sixteenth word, about 236 ns after the change (see the note on the probe window). The DAC still settles over that window, and as it moves one way, every decision of the window is right when the decisions at both ends are.
 
-The driver therefore judges each probe in two windows, each a warm-up cycle and two counted cycles. In the first window the first counted decision of each slicer falls 72 ns after the code change, and in the second the last falls 236 ns after it. Each window counts one 1 and one 0 per slicer, the level that a search far outside its passing range gets wrong first. When every busy search has failed in the first window, the second is skipped, as the verdict cannot change. The clocks stop between the windows.
+The driver therefore judges each probe in two windows, each a warm-up cycle and two counted cycles. In the first window the first counted decision of each slicer falls 72 ns after the code change, and in the second the last falls 236 ns after it. Each window counts one 1 and one 0 per slicer. The first counted bit is 1 for a code of zero or above and 0 below it, and the warm-up bit is its opposite in the first window and equal to it in the second, so that the two windows together see three of the four histories of a bit. When every busy search has failed in the first window, the second is skipped, as the verdict cannot change. The clocks stop between the windows.
 
 ### Trip
 

@@ -27,8 +27,9 @@ The probes now judge the window of decisions that the training sequencer judges 
 |---|---|---|---|
 | none (bench as committed) | 7 min 9 s | reference | yes |
 | longest step 2.5 ns, d_cosim delay of two periods | 7 min 3 s | one trip 0.25 mV apart, codes equal | no, too little gained |
-| `xtrtol=7` | 4 min 48 s | 2 of 8 codes one step apart (an edge probe decided the other way), one trip at an unchanged code 0.25 mV apart | no, not checked against a converged run |
+| `xtrtol=7` | 4 min 48 s | 2 of 8 codes one step apart (an edge probe decided the other way), one trip at an unchanged code 0.25 mV apart | no, the reference below agrees with the bench as committed instead |
 | `xtrtol=0.5`, meant as a tighter reference | none | the transient stopped at 10 ps on "timestep too small" | no |
+| reltol = 3e-5, as a tighter reference | 8 min 22 s | all 8 codes and all 8 trips equal to the bench as committed | reference only |
 | no warm-up cycle before a decision | not timed | trips up to 0.75 mV from those with a warm-up cycle, which agree with the ramp | no |
 
-`xtrtol=7` would bring a sample to about 2.4 min. Before you adopt it, compare it on mismatch samples with a run whose time steps are known to be small enough, for instance a shorter longest step at the default trtol, and keep it only if the codes and trips agree.
+`xtrtol=7` would bring a sample to about 2.4 min, but it moves the figures where the tighter reltol does not, so it loosens the measurement.
