@@ -106,8 +106,11 @@ module byte_tb;
             half_period = period_ps / 2000.0;
             rx_at       = rx_rise_ps[dq*16 +: 16] / 1000.0 - 0.001;
             q_at        = q_rise_ps[dq*16 +: 16] / 1000.0 - 0.001;
-            change_at   = (change_ps[dq*16 +: 16] - unstable_ps[dq*16 +: 16]) / 1000.0 - 0.001;
-            settle_at   = (change_ps[dq*16 +: 16] + unstable_ps[dq*16 +: 16]) / 1000.0 - 0.001;
+            // Convert each field to real before the sum: 16-bit unsigned
+            // arithmetic wraps a change within the unsettled half-width
+            // after the edge to 65 ns, a few periods late.
+            change_at   = $itor(change_ps[dq*16 +: 16]) / 1000.0 - $itor(unstable_ps[dq*16 +: 16]) / 1000.0 - 0.001;
+            settle_at   = $itor(change_ps[dq*16 +: 16]) / 1000.0 + $itor(unstable_ps[dq*16 +: 16]) / 1000.0 - 0.001;
             if (rx_at < 0.0) rx_at = 0.0;
             if (q_at < 0.0) q_at = 0.0;
             if (change_at < 0.0) change_at = 0.0;
