@@ -307,6 +307,11 @@ QUIET = 100e-12
 PULSE_LENGTH = 12e-9
 PULSE_COUNT = int(round(PULSE_LENGTH / DT))
 
+# The victim falls after this long high, and the fall is recorded as long as the rise
+PULSE_HOLD = 24e-9
+FALL_LENGTH = PULSE_LENGTH
+FALL_COUNT = int(round(FALL_LENGTH / DT))
+
 
 PULSE_STEP = "25p"
 
@@ -335,14 +340,21 @@ def pulse_values(settings, results, speed):
             "CHANNEL": ROOT / "channel" / "channel.sp",
             "HALF": "hi" if speed == "half" else "0", "CAP": code_bits(cap, 5),
             "START": f"{PULSE_START - 30e-12:.4e}", "END": f"{PULSE_START + 30e-12:.4e}",
-            "STOP": f"{PULSE_START + PULSE_LENGTH + 0.1e-9:.4e}", "VDD": settings["vdd"]}
+            "VICTIM": " ".join(f"{time:.4e} {level}" for time, level in
+                               [(0, 0), (PULSE_START - 30e-12, 0), (PULSE_START + 30e-12, settings["vdd"]),
+                                (PULSE_START + PULSE_HOLD - 30e-12, settings["vdd"]),
+                                (PULSE_START + PULSE_HOLD + 30e-12, 0)]),
+            "NEIGHBOUR_A": "0 0", "NEIGHBOUR_B": "0 0",
+            "STOP": f"{PULSE_START + PULSE_HOLD + FALL_LENGTH + 0.1e-9:.4e}", "VDD": settings["vdd"]}
 
 
 def pulse_runs(presets, values):
-    """Control lines that step the victim once for each preset, then hold it high for the ones level.
+    """Control lines that step the victim up and down once for each preset.
 
     Each run starts from a reset circuit: a transient whose operating point starts from the state
-    of an earlier run can settle on a false solution with the pad high.
+    of an earlier run can settle on a false solution with the pad high. An operating point with the
+    victim held high also finds a false solution at the slow corner (the pad 0.27 V below VDDQ), so
+    the ones level is read from the transient.
     """
     vdd = values["VDD"]
     lines = []
@@ -350,10 +362,17 @@ def pulse_runs(presets, values):
         lines += [f"* preset {preset}", "reset"]
         for bit in (2, 1, 0):
             lines.append(f"alter vp{bit} dc = {vdd if (preset >> bit) & 1 else 0}")
-        lines += [f"tran 5p {values['STOP']} 0 {PULSE_STEP}", f"write pulse_{preset}.raw", "destroy all",
-                  f"alter vhold dc = {vdd}", "op", "let ones = (v(outp) - v(outn))*1000",
-                  f'echo "ones {preset} = $&ones"', "destroy all"]
+        lines += [f"tran 5p {values['STOP']} 0 {PULSE_STEP}", f"write pulse_{preset}.raw", "destroy all"]
     return "\n".join(lines)
+
+
+def fall_correction(rise, fall):
+    """Falling step plus rising step, each from its level before the edge, which is zero for a linear
+    receiver. The model adds it to the slicer input while the victim stays low after a fall."""
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    require(rise.size >= fall.size, "the rise record is shorter than the fall record")
+    return rise[:fall.size] + fall
 
 
 def check_slicer_operating_point(raw, slicer, outp, outn, vdd):
@@ -370,7 +389,6 @@ def check_slicer_operating_point(raw, slicer, outp, outn, vdd):
 
 def analyse_pulse(speed, presets):
     def analyse(folder, text, settings, results):
-        ones = parse_echoes(text, "ones")
         out = {}
         for preset in presets:
             raw = signals.read_raw(folder / f"pulse_{preset}.raw")
@@ -382,15 +400,21 @@ def analyse_pulse(speed, presets):
             before = differential[time < PULSE_START - QUIET]
             require(before.size > 2 and np.ptp(before) < 5e-4, f"preset {preset}: the slicer input moves "
                     "before the step")
+            unit = UI if speed == "full" else UI_HALF
             step = grid_after(time, differential, PULSE_START, PULSE_COUNT)
-            pulse = pulse_of(step, UI if speed == "full" else UI_HALF)
+            pulse = pulse_of(step, unit)
             require(pulse.max() > 0.05, f"{speed} preset {preset}: the pulse peaks at only "
                     f"{pulse.max() * 1e3:.1f} mV")
-            require(str(preset) in ones, f"no ones level for preset {preset}")
+
+            # ones level before the fall, and the fall's difference from the rise
+            ones = float(np.interp(PULSE_START + PULSE_HOLD - QUIET, time, differential))
+            fall = grid_after(time, differential, PULSE_START + PULSE_HOLD, FALL_COUNT)
+            correction = fall_correction(step, fall)
             out[preset] = {"pulse": pulse, "level": float(before.mean()), "step_end": float(step[-1]),
-                           "ones": ones[str(preset)] * 1e-3, "common": common}
+                           "ones": ones, "fall": correction, "common": common}
             log(f"pulse {speed} preset {preset}: peak {pulse.max() * 1e3:.1f} mV, zeros "
-                f"{before.mean() * 1e3:.1f} mV, ones {ones[str(preset)]:.1f} mV")
+                f"{before.mean() * 1e3:.1f} mV, ones {ones * 1e3:.1f} mV, fall correction up to "
+                f"{correction.max() * 1e3:.1f} mV, {correction[-1] * 1e3:.1f} mV at its end")
         return out
     return analyse
 
@@ -444,7 +468,7 @@ def read_wrdata(path, count):
 
 def make_crosstalk(settings, results):
     values = pulse_values(settings, results, "full")
-    values.update(PRESET=code_bits(0, 3), STEP=PULSE_STEP)
+    values.update(PRESET=code_bits(0, 3), STEP=PULSE_STEP, STOP=f"{PULSE_START + PULSE_LENGTH + 0.1e-9:.4e}")
     return fill("crosstalk.sp", values)
 
 
@@ -977,6 +1001,7 @@ def analyse_demux_timing(folder, text, settings, results):
     release = signals.crossings(time, raw["v(rst_n)"], vdd / 2, rising=True)
     require(release.size == 1, "rst_n must rise once")
     clkf = signals.crossings(time, raw["v(clkf)"], vdd / 2, rising=True)
+    clkf_falling = signals.crossings(time, raw["v(clkf)"], vdd / 2, rising=False)
     strobe = signals.crossings(time, raw["v(strobe)"], vdd / 2, rising=True)
 
     # loads after the release and the clkf edge that opens each
@@ -1018,6 +1043,13 @@ def analyse_demux_timing(folder, text, settings, results):
         require(len(set(lead)) == 1, f"{name} rises at varying distances from the load")
         word_clocks[name] = {"delay": float((rising - launch).max()), "lead": int(lead[0]),
                              "before_load": float((following - rising).mean())}
+
+        # The ring steps on clkf falling edges, so the same clock against the last falling edge before it
+        # holds at half speed too, where the falling edge comes a whole fast period later.
+        launch = np.array([clkf_falling[clkf_falling < edge][-1] for edge in rising])
+        lead = np.round((following - launch + period / 2) / period).astype(int)
+        require(len(set(lead)) == 1, f"{name} rises at varying distances from the load")
+        word_clocks[name].update(fall_delay=float((rising - launch).max()), fall_lead=int(lead[0]))
 
     # selection: selected slicer output to de and do, and how long after its clock it arrives
     selection = []
@@ -1185,6 +1217,7 @@ def assemble(settings, results):
             "level_mv": rounded([run["level"] * 1e3 for run in runs]),
             "ones_mv": rounded([run["ones"] * 1e3 for run in runs]),
             "step_end_mv": rounded([run["step_end"] * 1e3 for run in runs]),
+            "fall_mv": [rounded(run["fall"] * 1e3) for run in runs],
             "common_mode_v": rounded([run["common"] for run in runs], 4)}
     params["pulse"] = pulse
 
@@ -1231,11 +1264,15 @@ def assemble(settings, results):
                        "wclk_rx_delay_ps": round(demux["clocks"]["wclk_rx"]["delay"] * 1e12, 2),
                        "wclk_rx_lead_cycles": demux["clocks"]["wclk_rx"]["lead"],
                        "wclk_rx_before_load_ps": round(demux["clocks"]["wclk_rx"]["before_load"] * 1e12, 2),
+                       "wclk_rx_fall_delay_ps": round(demux["clocks"]["wclk_rx"]["fall_delay"] * 1e12, 2),
+                       "wclk_rx_fall_lead_cycles": demux["clocks"]["wclk_rx"]["fall_lead"],
                        "pipeline_bits": demux["pipeline"], "reset_first_load": demux["first_load"]}
     if "wclk_q" in demux["clocks"]:
         params["demux"]["wclk_q_delay_ps"] = round(demux["clocks"]["wclk_q"]["delay"] * 1e12, 2)
         params["demux"]["wclk_q_lead_cycles"] = demux["clocks"]["wclk_q"]["lead"]
         params["demux"]["wclk_q_before_load_ps"] = round(demux["clocks"]["wclk_q"]["before_load"] * 1e12, 2)
+        params["demux"]["wclk_q_fall_delay_ps"] = round(demux["clocks"]["wclk_q"]["fall_delay"] * 1e12, 2)
+        params["demux"]["wclk_q_fall_lead_cycles"] = demux["clocks"]["wclk_q"]["fall_lead"]
         params["demux"]["wclk_q_source"] = "measured"
     else:
         lead = demux["clocks"]["wclk_rx"]["lead"] - 2

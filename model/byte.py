@@ -117,6 +117,10 @@ def load_params(source):
     if "wclk_q_lead_cycles" in params["demux"]:
         _number(params, "demux.wclk_q_lead_cycles", 0.0, 8.0)
         _number(params, "demux.wclk_q_delay_ps")
+    for clock in ["wclk_rx", "wclk_q"]:
+        if f"{clock}_fall_delay_ps" in params["demux"]:
+            _number(params, f"demux.{clock}_fall_delay_ps")
+            _number(params, f"demux.{clock}_fall_lead_cycles", 0.0, 8.0)
     if "slip_delay_edges" in params["demux"]:
         _integer(params, "demux.slip_delay_edges", 0, 7)
 
@@ -144,7 +148,8 @@ def load_params(source):
         _numbers(params, f"pulse.{rate}.level_mv", PRESETS)
         if "cap" in _node(params, f"pulse.{rate}"):
             _integer(params, f"pulse.{rate}.cap", 0, CAP_CODES - 1)
-        for key in ["presets", "xtalk_a", "xtalk_b"]:
+        keys = ["presets", "xtalk_a", "xtalk_b"] + (["fall_mv"] if "fall_mv" in params["pulse"][rate] else [])
+        for key in keys:
             rows = _node(params, f"pulse.{rate}.{key}")
             if not isinstance(rows, list) or len(rows) != PRESETS:
                 raise ParamsError(f"pulse.{rate}.{key} must hold {PRESETS} lists")
@@ -170,6 +175,15 @@ def word_pattern(count):
 
 
 # Slicer input
+
+def run_starts(bits):
+    """Index of the first bit of the run of zeros that each bit lies in, after a one; -1 for a one, and for a zero
+    with no one before it."""
+    bits = np.asarray(bits)
+    index = np.arange(bits.size)
+    last_one = np.maximum.accumulate(np.where(bits == 1, index, -1))
+    return np.where((bits == 0) & (last_one >= 0), last_one + 1, -1)
+
 
 def superpose(table_time_ns, table_mv, bits, instants_ns, ui_ns):
     """Sum over bits of table(t - j*ui) at the instants, bit j starting at j*ui, no bits before 0."""
@@ -211,6 +225,8 @@ class ByteModel:
         self._edge = 0
         self._sent = np.zeros(0, dtype=np.int8)
         self._sent_count = 0
+        self._starts = np.zeros(0, dtype=np.int64)
+        self._last_one = -1
         self._logs = {"pattern": ([], []), "bias_en": ([], []), "clk_en": ([], [])}
         self._slip_level = [False] * DQS
         self._cursor_cache = {}
@@ -225,7 +241,8 @@ class ByteModel:
         params = self.params
         rate = params["pulse"]["half" if self.half else "full"]
         victim = [np.array(row, dtype=float) for row in rate["presets"]]
-        length = max(row.size for row in victim + [np.array(r) for r in rate["xtalk_a"] + rate["xtalk_b"]])
+        others = rate["xtalk_a"] + rate["xtalk_b"] + rate.get("fall_mv", [])
+        length = max(row.size for row in victim + [np.array(r) for r in others])
         step = params["pulse"]["dt_ps"] * 1e-3
         self.table_time = np.arange(length) * step
 
@@ -234,10 +251,17 @@ class ByteModel:
             return np.concatenate([row, np.zeros(length - row.size)])
 
         self.victim_pulse = [padded(row) for row in rate["presets"]]
+        self.fall_pulse = [padded(row) for row in rate.get("fall_mv", [[]] * PRESETS)]
         self.xtalk_a = [padded(row) for row in rate["xtalk_a"]]
         self.xtalk_b = [padded(row) for row in rate["xtalk_b"]]
         self.level = np.array(rate["level_mv"], dtype=float)
         self._span = np.arange(int(math.ceil(length * step / UI_NS[self.half])) + 2)
+        # the bit whose pulse is largest at each phase of the bit time, counted back from the bit of the instant
+        phases = np.arange(0.0, UI_NS[self.half], step)
+        back = np.arange(self._span.size)
+        self._main_bit = [np.argmax(np.interp(phases[:, None] + back[None, :] * UI_NS[self.half], self.table_time,
+                                              row, left=0.0, right=0.0), axis=1) for row in self.victim_pulse]
+        self._phase_step = step
         strobe = params["strobe"]
         self.dly_ns = np.array(strobe["dly_half_ps" if self.half else "dly_ps"], dtype=float) * 1e-3
         # clk takes the even strobe bits, or the odd ones when the path launches clk from the DQS fall
@@ -262,6 +286,13 @@ class ByteModel:
             self.wclk_q_delay = demux["wclk_q_delay_ps"] * 1e-3 - demux["wclk_q_lead_cycles"] * 2 * self.ui
         else:
             self.wclk_q_delay = self.wclk_delay + 4 * self.ui
+        # the word clocks against the clkf falling edge that launches them hold at both rates
+        if "wclk_rx_fall_delay_ps" in demux:
+            self.wclk_delay = (demux["wclk_rx_fall_delay_ps"] * 1e-3
+                               - (demux["wclk_rx_fall_lead_cycles"] - 0.5) * 2 * self.ui)
+        if "wclk_q_fall_delay_ps" in demux:
+            self.wclk_q_delay = (demux["wclk_q_fall_delay_ps"] * 1e-3
+                                 - (demux["wclk_q_fall_lead_cycles"] - 0.5) * 2 * self.ui)
         self.load_lag = (int(demux["pipeline_bits"]) - 1) // 2
         self.first_load = int(demux["reset_first_load"])
         self.slip_edges = int(demux.get("slip_delay_edges", 2))
@@ -362,6 +393,36 @@ class ByteModel:
             self._sent_count += 16
         return self._sent[:upto + 1]
 
+    def sent_run_starts(self, upto):
+        """run_starts() of the sent bits 0 to upto, extended as the bits are sent."""
+        sent = self.sent_bits(upto)
+        done = self._starts.size
+        if done <= upto:
+            index = np.arange(done, sent.size)
+            last = np.maximum(np.maximum.accumulate(np.where(sent[done:] == 1, index, -1)), self._last_one)
+            self._starts = np.concatenate([self._starts, np.where((sent[done:] == 0) & (last >= 0), last + 1, -1)])
+            self._last_one = int(last[-1])
+        return self._starts[:upto + 1]
+
+    def sampled_bit(self, preset, instants):
+        """Index of the bit whose pulse is largest at each instant from the start of bit 0."""
+        newest = np.floor(instants / self.ui).astype(np.int64)
+        main = self._main_bit[preset]
+        phase = np.round((instants - newest * self.ui) / self._phase_step).astype(np.int64)
+        return newest - main[np.clip(phase, 0, main.size - 1)]
+
+    def low_run(self, preset, instants, starts, table=None):
+        """Fall correction at instants from the start of bit 0: a sample of a zero that follows a one takes it at
+        its time from the first zero of its run, which starts(bit) gives. table replaces the correction, for its
+        derivatives."""
+        instants = np.asarray(instants, dtype=float)
+        sampled = self.sampled_bit(preset, instants)
+        first = np.where(sampled >= 0, starts(np.maximum(sampled, 0)), -1)
+        delay = instants - first * self.ui
+        table = self.fall_pulse[preset] if table is None else table
+        values = np.interp(delay, self.table_time, table, 0.0, 0.0)
+        return np.where(first >= 0, values, 0.0)
+
     def sent_word(self, first_bit):
         """Sixteen sent bits from first_bit on as a word, bit 0 first."""
         bits = self.sent_bits(first_bit + 15)[first_bit:first_bit + 16]
@@ -380,7 +441,8 @@ class ByteModel:
         delay = (instants[..., None] - index * self.ui).ravel()
         inside = index >= 0
         index = np.where(inside, index, 0)
-        victim = self.sent_bits(int(index.max()))[index]
+        sent = self.sent_bits(int(index.max()))
+        victim = sent[index]
         rows = np.arange(DQS)[:, None, None]
         first = self._neighbour_a[rows, index % self._neighbour_a.shape[1]]
         second = self._neighbour_b[rows, index % self._neighbour_b.shape[1]]
@@ -388,7 +450,10 @@ class ByteModel:
         total = (victim * np.interp(delay, self.table_time, self.victim_pulse[preset], 0.0, 0.0).reshape(shape)
                  + first * np.interp(delay, self.table_time, self.xtalk_a[preset], 0.0, 0.0).reshape(shape)
                  + second * np.interp(delay, self.table_time, self.xtalk_b[preset], 0.0, 0.0).reshape(shape))
-        return self.level[preset] + (total * inside).sum(axis=-1)
+        last = int(self.sampled_bit(preset, instants).max())
+        starts = self.sent_run_starts(max(last, 0))
+        low = self.low_run(preset, instants, lambda bit: starts[bit])
+        return self.level[preset] + (total * inside).sum(axis=-1) + low
 
     # one word clock period
 
@@ -521,6 +586,8 @@ class ByteModel:
                               instants, self.ui)
                   + superpose(self.table_time, self.xtalk_b[preset], neighbour_b[index % neighbour_b.size],
                               instants, self.ui))
+        starts = run_starts(bits)
+        values = values + self.low_run(preset, instants, lambda bit: starts[np.minimum(bit, bits.size - 1)])
         return values, bits[edges - shift], edges
 
     def eye(self, codes, dq=0, count=254, first=None, shift_ns=0.0):

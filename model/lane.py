@@ -63,13 +63,13 @@ def threshold_bits(millivolt_code):
     return [1 if millivolt_code > 0 else 0] + bits_of(magnitude, 7)
 
 
-def pwl_bits(bits, start, high, low=0.0):
+def pwl_bits(bits, start, high, low=0.0, unit=UI):
     """PWL points of an NRZ bit stream from start on, with linear edges centred on the bit boundaries."""
     points = [(0.0, low), (start - EDGE, low), (start, high if bits[0] else low)]
     level = bits[0]
     for index in range(1, len(bits)):
         if bits[index] != level:
-            edge = start + index * UI
+            edge = start + index * unit
             points.append((edge - EDGE / 2, high if level else low))
             points.append((edge + EDGE / 2, high if bits[index] else low))
             level = bits[index]

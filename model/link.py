@@ -183,21 +183,27 @@ def worst_phase(function, params, codes, half, seed=1):
     return max(results, key=lambda item: item[0][0])
 
 
-def report(params, codes_full, codes_half, seed=1):
-    """Latency and idle exit at both rates, worst phase each; figures as name = value."""
+def report_rate(params, codes, half, name="", seed=1):
+    """Latency and idle exit at one rate, worst phase each; figures as name = value."""
     figures = {}
-    for name, codes, half in [("", codes_full, False), ("_half", codes_half, True)]:
-        (figure, dq, events, edge), phase = worst_phase(latency, params, codes, half, seed)
-        figures[f"latency{name}_ns"] = figure
-        log(f"latency{name}: {figure:.2f} ns at phase {phase}, DQ {dq}, {edge} capture")
-        start = events["pad"]
-        for label, instant in events.items():
-            log(f"  {label:15s} {instant - start:7.3f} ns")
-        (wake, edge, timing), phase = worst_phase(idle_exit, params, codes, half, seed)
-        figures[f"wake{name}_ns"] = wake
-        log(f"wake{name}: {wake:.2f} ns at phase {phase}, {edge} capture, bias {timing.command_to_bias} cycle "
-            f"after the command, clocks {timing.settle_cycles} cycles after the bias, words valid "
-            f"{timing.resume_cycles} cycles after the clocks")
+    (figure, dq, events, edge), phase = worst_phase(latency, params, codes, half, seed)
+    figures[f"latency{name}_ns"] = figure
+    log(f"latency{name}: {figure:.2f} ns at phase {phase}, DQ {dq}, {edge} capture")
+    start = events["pad"]
+    for label, instant in events.items():
+        log(f"  {label:15s} {instant - start:7.3f} ns")
+    (wake, edge, timing), phase = worst_phase(idle_exit, params, codes, half, seed)
+    figures[f"wake{name}_ns"] = wake
+    log(f"wake{name}: {wake:.2f} ns at phase {phase}, {edge} capture, bias {timing.command_to_bias} cycle "
+        f"after the command, clocks {timing.settle_cycles} cycles after the bias, words valid "
+        f"{timing.resume_cycles} cycles after the clocks")
+    return figures
+
+
+def report(params, codes_full, codes_half, seed=1):
+    """Latency and idle exit at both rates."""
+    figures = report_rate(params, codes_full, False, "", seed)
+    figures.update(report_rate(params, codes_half, True, "_half", seed))
     return figures
 
 

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from byte import DQS, ByteModel, load_params  # noqa: E402
+from byte import DQS, ByteModel, load_params, run_starts  # noqa: E402
 
 BITS = 1_000_000
 NOISE_MV = 2.0
@@ -77,12 +77,28 @@ def run_dq(byte, codes, dq, bits, rng, noise_mv, jitter_ps, victim):
     slope = np.zeros(bits)
     curve = np.zeros(bits)
     odd = edges % 2 == 1
-    for period, table in [(victim, byte.victim_pulse[preset]), (neighbour_a, byte.xtalk_a[preset]),
-                          (neighbour_b, byte.xtalk_b[preset])]:
+    streams = [(victim, byte.victim_pulse[preset]), (neighbour_a, byte.xtalk_a[preset]),
+               (neighbour_b, byte.xtalk_b[preset])]
+    for period, table in streams:
         derivative = np.gradient(table, step)
         for total, shape in [(value, table), (slope, derivative), (curve, np.gradient(derivative, step))]:
             total += np.where(odd, superposed(period, byte.table_time, shape, offsets[1], ui, edges),
                               superposed(period, byte.table_time, shape, offsets[0], ui, edges))
+
+    # Zeros after a one follow the measured fall. Run starts over two periods give those of the
+    # periodic stream, and a run start ahead of its bit lies in the period before.
+    size = victim.size
+    starts = run_starts(np.concatenate([victim, victim]))[size:] - size
+    instants = edges * ui + np.where(odd, offsets[1], offsets[0])
+
+    def low_run_start(bit):
+        start = starts[bit % size]
+        return np.where(start >= -size, bit - (bit % size - start), -1)
+
+    fall = byte.fall_pulse[preset]
+    fall_slope = np.gradient(fall, step)
+    for total, shape in [(value, fall), (slope, fall_slope), (curve, np.gradient(fall_slope, step))]:
+        total += byte.low_run(preset, instants, low_run_start, shape)
 
     # jitter through the slope and curvature, noise added
     jitter = rng.normal(0.0, jitter_ps * 1e-3, bits)

@@ -401,3 +401,15 @@ def test_corner_header_names_the_corner_files(tmp_path):
     assert ".subckt slicer" in Path(settings["netlist"]).read_text()
     with pytest.raises(BlockError):
         blocks.write_corner_files("nokit", tmp_path)
+
+
+def test_fall_correction_is_zero_for_a_linear_receiver():
+    time = np.arange(blocks.FALL_COUNT) * blocks.DT
+    rise = np.clip((time - 1e-9) / 200e-12, 0.0, 1.0) * 0.7
+    assert np.allclose(blocks.fall_correction(rise, -rise), 0.0)
+    slow_fall = -np.clip((time - 1e-9) / 400e-12, 0.0, 1.0) * 0.7
+    correction = blocks.fall_correction(rise, slow_fall)
+    assert correction.size == blocks.FALL_COUNT
+    assert correction.max() == pytest.approx(0.35, abs=0.01)
+    with pytest.raises(blocks.BlockError):
+        blocks.fall_correction(rise[:10], slow_fall)

@@ -119,6 +119,50 @@ def test_slicer_input_levels():
     assert np.allclose(values[bits == 0], LEVEL_MV)
 
 
+def with_fall_correction(params, correction_mv, bits=1):
+    """Fall correction flat at correction_mv from the trapezoid's flat top on for a number of bits."""
+    time = np.arange(0.0, 4000.0, STEP_PS)
+    row = np.where((time > 1050.0) & (time < 1050.0 + bits * 625.0 - 100.0), correction_mv, 0.0).tolist()
+    for rate_name in ["full", "half"]:
+        params["pulse"][rate_name]["fall_mv"] = [row] * 8
+    return params
+
+
+def test_fall_correction_lifts_the_first_zero_after_a_one_only():
+    byte = ByteModel(with_fall_correction(parameters(), 50.0))
+    values, bits, _ = byte.sample_values({"preset": 0, "dly": 0}, count=254)
+    before = np.concatenate([[bits[0]], bits[:-1]])
+    first_zero = (bits == 0) & (before == 1)
+    assert np.allclose(values[first_zero], LEVEL_MV + 50.0)
+    assert np.allclose(values[(bits == 0) & ~first_zero], LEVEL_MV)
+    assert np.allclose(values[bits == 1], LEVEL_MV + HEIGHT_MV)
+    assert byte.eye({"preset": 0, "dly": 0}) == pytest.approx(HEIGHT_MV - 50.0, abs=0.01)
+
+
+def test_fall_correction_follows_a_run_of_zeros_from_its_first_bit():
+    byte = ByteModel(with_fall_correction(parameters(), 50.0, bits=3))
+    values, bits, _ = byte.sample_values({"preset": 0, "dly": 0}, count=254)
+    # count each zero's place in its run, from 1; the window starts after a one
+    place = np.zeros(bits.size, dtype=int)
+    for index in range(1, bits.size):
+        place[index] = place[index - 1] + 1 if bits[index] == 0 else 0
+    seen_one = np.maximum.accumulate(bits) == 1
+    assert np.allclose(values[(place >= 1) & (place <= 3) & seen_one], LEVEL_MV + 50.0)
+    assert np.allclose(values[place >= 4], LEVEL_MV)
+
+
+def test_fall_correction_reaches_the_words_and_the_long_run():
+    params = with_fall_correction(parameters(), 250.0)
+    codes = {"preset": 0, "dly": 0, "force": 1, "thr": [[0] * 4] * DQS}
+    byte = ByteModel(params)
+    errors, _ = longrun.run_dq(byte, codes, 0, 4000, np.random.default_rng(1), 0.0, 0.0, byte.prbs7)
+    words = lane_words(ByteModel(params), 40, force=1)[2:]
+    wrong = sum(bin(byte.sent_word(word.first_bit) ^ word.word).count("1") for word in words)
+    # every first zero after a one reads as a one, a quarter of the bits of PRBS7
+    assert errors / 4000 == pytest.approx(0.25, abs=0.02)
+    assert wrong / (16 * len(words)) == pytest.approx(errors / 4000, abs=0.05)
+
+
 def test_sampling_on_the_bit_boundary_closes_the_eye():
     params = parameters()
     params["strobe"]["insertion_ps"] = 1625.0
@@ -451,6 +495,20 @@ def test_half_speed_words_and_timing():
     assert words[1].change_ns == pytest.approx(36.8 + 0.45 - 22.5)
     assert words[1].wclk_q_ns - words[1].wclk_rx_ns == pytest.approx(5.0)
     assert all(byte.sent_word(word.first_bit) == word.word for word in words[1:])
+
+
+def test_word_clocks_launched_by_a_clkf_fall_keep_their_delay_after_it_at_half_speed():
+    # wclk_rx 250 ps after the rising edge 3.5 cycles before the load is 1125 - 625 ps after the falling edge of
+    # the rising edge 4 cycles before it; at half speed that falling edge lies 1.25 ns after its rising edge
+    params = parameters()
+    params["demux"].update(wclk_rx_lead_cycles=4, wclk_rx_delay_ps=1125.0, wclk_rx_fall_delay_ps=500.0,
+                           wclk_rx_fall_lead_cycles=4)
+    full = ByteModel(params).wclk_delay
+    assert full == pytest.approx(1.125 - 5.0)
+    half = ByteModel(params, half=True)
+    assert half.wclk_delay == pytest.approx(0.5 - 3.5 * 2.5)
+    word = lane_words(half, 2, half=True)[1]
+    assert word.wclk_rx_ns == pytest.approx((36.8 + 0.5 - 3.5 * 2.5 - 22.5) % 20.0)
 
 
 def test_first_load_edge_matches_the_words():

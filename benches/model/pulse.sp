@@ -12,13 +12,14 @@ vdram vdd_dram 0 {vdd}
 vdramq vddq_dram 0 {vddq}
 vhi hi 0 {vdd}
 
-* Step the victim driver once with a 60 ps edge centred on the bit start; the neighbours send zeros.
-* vhold lifts the driver input for the operating point of a long run of ones.
-vd_v d_step 0 pwl(0 0 {{START}} 0 {{END}} {vdd})
-vhold d_v d_step dc 0
+* Step the victim driver up with a 60 ps edge centred on the bit start, hold it high, then step it down;
+* the neighbours send zeros. A pattern run fills in other waveforms.
+vd_v d_v 0 pwl({{VICTIM}})
+vd_a d_a 0 pwl({{NEIGHBOUR_A}})
+vd_b d_b 0 pwl({{NEIGHBOUR_B}})
 xdrv_v d_v vdd_dram far_v vdd_dram vddq_dram 0 wdrv
-xdrv_a 0 vdd_dram far_a vdd_dram vddq_dram 0 wdrv
-xdrv_b 0 vdd_dram far_b vdd_dram vddq_dram 0 wdrv
+xdrv_a d_a vdd_dram far_a vdd_dram vddq_dram 0 wdrv
+xdrv_b d_b vdd_dram far_b vdd_dram vddq_dram 0 wdrv
 cpin_v far_v 0 1p
 cpin_a far_a 0 1p
 cpin_b far_b 0 1p

@@ -48,8 +48,9 @@ Times are in the unit that the key names, voltages at the slicer input are diffe
 | `pulse.full.presets`, `pulse.half.presets` | mV | `pulse.sp` | single-bit response of the victim at the slicer input for each preset, at the tuned code |
 | `pulse.*.xtalk_a`, `pulse.*.xtalk_b` | mV | `crosstalk.sp`, `ctle_ac.sp` | single-bit response of each neighbour at the victim's slicer input |
 | `pulse.*.level_mv` | mV | `pulse.sp` | slicer input after a long run of zeros |
-| `pulse.*.ones_mv` | mV | `pulse.sp` | slicer input with the victim held high (operating point) |
+| `pulse.*.ones_mv` | mV | `pulse.sp` | slicer input after 24 ns of ones, just before the victim falls |
 | `pulse.*.step_end_mv` | mV | `pulse.sp` | step response at the end of the record, over the zeros level |
+| `pulse.*.fall_mv` | mV | `pulse.sp` | falling step plus rising step over 12 ns from the bit start, for each preset (fall correction) |
 | `pulse.*.cap`, `pulse.*.ui_ps`, `pulse.*.common_mode_v` | code, ps, V | `pulse.sp` | bank code, bit time and slicer input common mode of the run |
 | `slicer.dac_codes`, `slicer.dac_mv` | code, mV | `slicer_dac.sp`, `slicer_threshold.sp` | threshold over code 0's trip point at every eighth code and the ends |
 | `slicer.offsets_mv` | mV | `slicer_threshold.sp` | trip point at code 0 of even_plus, even_minus, odd_plus and odd_minus |
@@ -73,6 +74,7 @@ Times are in the unit that the key names, voltages at the slicer input are diffe
 | `demux.wclk_rx_delay_ps`, `demux.wclk_rx_lead_cycles` | ps, cycles | `demux_timing.sp` | wclk_rx rises this long after the last clkf rising edge before it, which comes this many strobe cycles before the loading edge |
 | `demux.wclk_rx_before_load_ps` | ps | `demux_timing.sp` | wclk_rx rising to the loading clkf edge, the same instant in one figure |
 | `demux.wclk_q_delay_ps`, `demux.wclk_q_lead_cycles`, `demux.wclk_q_before_load_ps`, `demux.wclk_q_source` | ps, cycles | `demux_timing.sp` | the same for wclk_q, and whether the netlist had it |
+| `demux.wclk_rx_fall_delay_ps`, `demux.wclk_rx_fall_lead_cycles`, `demux.wclk_q_fall_delay_ps`, `demux.wclk_q_fall_lead_cycles` | ps, cycles | `demux_timing.sp` | each word clock rises this long after the last clkf falling edge before it, the one that follows the clkf rising edge this many strobe cycles before the load |
 | `demux.pipeline_bits` | bits | `demux_timing.sp` | bit 15 of a word is the bit decided this many bits before the even bit that the loading edge samples |
 | `demux.reset_first_load` | edge | `demux_timing.sp` | clkf rising edge after the release of rst_n that loads the first word, counting from 1 |
 | `slicer.trip_resolution_mv` | mV | `slicer_threshold.sp` | resolution of the trip point search |
@@ -85,12 +87,22 @@ crossing vdd/2 to 63.2 % of its way to vdd, and the two replicas are averaged. A
 because an off bank unit below it clamps on its switch junction and adds its capacitance, which the loop's own
 swing does not do. The bank is linear in code, so the table between the measured codes is interpolated.
 
-**Pulses.** `pulse.sp` drives the victim's `wdrv` once from zeros to a one with a 60 ps edge through the DQ
-channel with 1 pF pins into `pad_esd`, `term` and the CTLE loaded by four slicers, the neighbours ending on
-their own pads and terminations. VREF comes from the 1428.6 Ω and 3333.3 Ω divider with 10 pF, and the CTLE and
-slicer DACs take their bias from the bias cell with IREF at 20 µA. The run starts from the operating point,
-which is the level after a long run of zeros. The pulse is the step response minus itself one bit later, over 12
-ns. One deck runs four presets in turn.
+**Pulses.** `pulse.sp` drives the victim's `wdrv` from zeros to a one with a 60 ps edge through the DQ channel
+with 1 pF pins into `pad_esd`, `term` and the CTLE loaded by four slicers, the neighbours ending on their own
+pads and terminations. The victim stays high for 24 ns and then falls with the same edge. VREF comes from the
+1428.6 Ω and 3333.3 Ω divider with 10 pF, and the CTLE and slicer DACs take their bias from the bias cell with
+IREF at 20 µA. The run starts from the operating point, which is the level after a long run of zeros. The pulse
+is the rising step minus itself one bit later, over 12 ns. The ones level is read just before the fall. An
+operating point with the victim held high is not used for it, because at the slow corner ngspice finds a false
+solution there with the pad 0.27 V below VDDQ. One deck runs four presets in turn.
+
+The CTLE's dq input device leaves saturation when the pad nears VDDQ, so the receiver is not linear. Its gain is
+compressed at the top of the swing and full at the bottom. A fall from a one therefore starts later and settles
+more slowly than a rise, and the zeros that follow a one sit higher than superposed pulses put them.
+`fall_mv` is the falling step plus the rising step, each taken from its level before the edge, over 12 ns from
+the bit start. It is zero for a linear receiver. Over the eight presets and both rates it peaks at 60 to 129 mV
+near the edge at the fast corner, 94 to 150 mV at typical and 118 to 187 mV at slow, and it is still 5 to 25 mV
+at 12 ns (`blocks.py --corner` runs of the schematic netlists).
 
 The slicers are held in reset. Held in evaluation, a slicer's balanced latch is also an operating point, and it
 resolves at a random instant of the transient with a kick of millivolts on the slicer input. Their larger input
@@ -100,7 +112,8 @@ switches elsewhere in the deck.
 
 The slicer input still moves by a few millivolts after 12 ns, as the channel's dielectric loss and VREF's 10
 ns time constant settle. Compare `ones_mv - level_mv` with `step_end_mv` to see how much of the step the record
-leaves out (2 to 5 mV at the typical corner), and add it if your run holds long strings of equal bits.
+leaves out (1 to 5 mV at every corner in the blocks runs above), and add it if your run holds long strings of
+equal bits.
 
 **Crosstalk.** `crosstalk.sp` steps each neighbour alone in its own copy of the channel and receiver and records
 the victim pad. `ctle_ac.sp` gives the small-signal transfer from the pad to the slicer input for every preset
@@ -141,14 +154,17 @@ the slicer's clock to output after each clock edge. The script finds each word i
 the pipeline, and times each word bit, wclk_rx and wclk_q against the clkf edges. The word clocks are given
 against the last clkf rising edge before them, whatever edge launches them inside the demux, so at a fast corner
 the delay can come close to a strobe period and the lead grows by one. Use the lead and the delay together, or
-the time before the load.
+the time before the load. The deck runs at full speed only. The demux's ring steps on clkf falling edges, so the
+word clocks are also given against the last falling edge before them. That delay is 574 to 868 ps with the same
+lead at every corner, and it holds at half speed, where the falling edge comes 1.25 ns after the rising one
+instead of 0.625 ns. The model takes the word clocks from these keys.
 
 ## Run time
 
 The script runs 15 ngspice decks, at most `--jobs` at once, each in its own folder, and the four pulse decks take
-about a third of the CPU time. On a machine shared with other work (load near nine on eight cores), a run with
-two ngspice at once took 246 s at the slow corner, 252 s at typical and 249 s at fast, with 340 to 370 s of
-ngspice CPU time.
+about half of the CPU time. On a machine shared with other work (load near six on eight cores), a run with two
+ngspice at once took 139 s at the slow corner, 135 s at typical and 166 s at fast, with 256 to 304 s of ngspice
+CPU time.
 
 # Byte model
 
@@ -204,6 +220,11 @@ decision carries the sent bit whose pulse is largest at that instant (the cursor
 the strobe path is about three UI slower than the data path, so each clock edge samples the bit sent three UI
 after its own strobe bit.
 
+A sample whose bit is a zero after a one also takes the preset's fall correction at its time from the start of
+the first zero of that run. Ones take none, because the compressed top of the CTLE hides the history of the
+pad there. A run of zeros longer than the 12 ns record falls back to the superposed pulses. The bit of an
+instant is again the one whose pulse is largest there.
+
 Each DQ has a skew drawn uniformly within ±25 ps and four slicer offsets of 8 mV sigma. DQ 0 has no skew and
 takes the lane's own offsets from `slicer.offsets_mv`. A slicer decides 1 when its input exceeds the DAC voltage
 of its code, interpolated in `dac_codes` and `dac_mv`, plus its offset. With `force` 00 the p slicer of a phase
@@ -247,7 +268,8 @@ threshold, which lowers the lock.
 
 `longrun.py` runs 10^6 bits of PRBS15 on every DQ at the trained codes with 2 mV rms noise and 10 ps rms jitter,
 seeded. The slicer input of each stream is one period of a circular convolution of the bits with the pulse
-sampled at the trained instant, and each bit's jitter enters through the pulse's first and second derivatives.
+sampled at the trained instant, plus the fall correction of each zero after a one, and each bit's jitter enters
+through the first and second derivatives of both.
 The unrolled DFE is resolved without a loop. The error count is an estimate under these assumptions, over the
 bits counted.
 
@@ -275,12 +297,20 @@ edge. The worst of the sixteen phases is reported at both rates.
 | `window_ps`, `window_half_ps` | strobe delay range over which DQ 0's estimated error rate stays below 10^-12 |
 | `loop_margin_ps` | one UI less the clock edge to de and do |
 | `sampling_ns`, `cursor` | DRAM bit start to the trained sampling instant, and the strobe bit less the bit sampled |
-| `record_dc_error_mv` | step at the end of the pulse record less the settled step, at the trained preset |
+| `record_dc_error_mv` | step at the end of the pulse record less the step after 24 ns, at the trained preset |
+| `train_fail_code`, `train_fail_code_half` | failure code of the training at each rate, 0 when it passed |
 | `reset_load_moves` | 1 when the trained delay code moves DQ 0's first load after reset against code 0 |
 
-Other scripts use its steps: `prepare(settings, folder)` returns the parameters and the codes trained at both
-rates, and `evaluate(params, codes_full, codes_half)` returns the figures. Progress goes to stderr, and the
-output of the block runs and the trainings goes to `blocks.log` and `train.log`.
+A training that fails does not stop the bench. It prints the failure code, leaves out the figures that need
+that rate's codes (errors, bits, latency, wake, eye and window of that rate) and names them on stderr, and goes
+on with the other rate. A part that raises leaves its own figures out in the same way, and the bench then exits
+non-zero after printing the rest. A failed block run still stops the bench, since no figure stands without it.
+
+Other scripts use its steps: `prepare(settings, folder)` returns the parameters and the codes of both trainings,
+passed or failed, and `evaluate(params, codes_full, codes_half)` returns the figures and the parts that failed.
+`run_training()` returns the codes of a training that passed and raises on one that failed, for the lane.
+Progress goes to stderr, and the output of the block runs and the trainings goes to `blocks.log` and
+`train.log`.
 
 The logic resets the strobe delay to code 0, so during training DQ 0's divider phase is set at code 0. When
 `reset_load_moves` is 1, a lane that applies the trained code before its demux reset is released loads every
@@ -290,8 +320,36 @@ at the clock crossings, so compare it with `byte.eye(codes, shift_ns=-byte.sampl
 model's instant back from the middle of the slicer's aperture to the clock edge.
 
 The pulse records end before the slowest part of the step has settled. Superposed pulses then place the average
-slicer input about half of `record_dc_error_mv` away from the transistors, and the thresholds trained on the
-model carry that shift into the lane.
+slicer input about half of `record_dc_error_mv` away from the transistors, 1 to 3 mV, and the thresholds trained
+on the model carry that shift into the lane.
+
+## Pattern check
+
+`pattern_check.py` drives the receiver of `pulse.sp` with 282 bits of PRBS7 on the victim and the lane's patterns
+on the neighbours, at the pulse runs' bank code and a preset and delay code from a training, and compares the
+transistors' slicer input with the model's at the model's sampling instants. It prints the eye of both, the
+model's error against the transistors, the rms, ones and zeros differences, and the model's eye without the fall
+correction (`eye_linear_mv`). Unlike the lane, it holds the
+slicers in reset and has no strobe path, so it checks the slicer input alone in about two minutes of one core.
+
+```
+python3 model/pattern_check.py --corner slow --params params.json --codes train_full/codes.json
+```
+
+These runs on the schematic netlists took the block parameters of this version and the codes that the logic
+trained on them. The last column is `eye_linear_mv` with its error.
+
+| Corner | Preset, dly | Transistor eye | Model eye | Error | Rms difference | Model eye without `fall_mv` |
+|---|---|---|---|---|---|---|
+| slow | 1, 78 | 463.4 mV | 458.5 mV | 1.1 % | 14.4 mV | 545.1 mV, 17.6 % |
+| typical | 1, 70 | 481.7 mV | 470.0 mV | 2.4 % | 10.7 mV | 526.8 mV, 9.4 % |
+| fast | 3, 38 | 496.9 mV | 493.1 mV | 0.8 % | 5.0 mV | 513.2 mV, 3.3 % |
+| slow, half speed | 0, 54 | 353.3 mV | 379.3 mV | 7.4 % | 25.4 mV | 446.2 mV, 26.3 % |
+| fast, half speed | 6, 91 | 261.7 mV | 260.9 mV | 0.3 % | 3.6 mV | 271.6 mV, 3.8 % |
+
+At full speed the model still puts the ones 4 to 9 mV low and the zeros 3 to 15 mV high on average, so its eye
+errs on the small side. At half speed and the slow corner its weakest ones sit higher than the transistors',
+and its eye is 7 % too large. No correction covers the rise yet.
 
 `plot_margin.py` draws the eye and the estimated error rate of every DQ over the strobe delay codes.
 `plot_training.py` draws the codes that the logic drove, cycle by cycle, from the trace that training saves.
