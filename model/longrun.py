@@ -77,16 +77,15 @@ def run_dq(byte, codes, dq, bits, rng, noise_mv, jitter_ps, victim):
     slope = np.zeros(bits)
     curve = np.zeros(bits)
     odd = edges % 2 == 1
-    streams = [(victim, byte.victim_pulse[preset]), (neighbour_a, byte.xtalk_a[preset]),
-               (neighbour_b, byte.xtalk_b[preset])]
-    for period, table in streams:
+    for period, table in [(victim, byte.victim_pulse[preset]), (neighbour_a, byte.xtalk_a[preset]),
+                          (neighbour_b, byte.xtalk_b[preset])]:
         derivative = np.gradient(table, step)
         for total, shape in [(value, table), (slope, derivative), (curve, np.gradient(derivative, step))]:
             total += np.where(odd, superposed(period, byte.table_time, shape, offsets[1], ui, edges),
                               superposed(period, byte.table_time, shape, offsets[0], ui, edges))
 
     # Zeros after a one follow the measured fall. Run starts over two periods give those of the
-    # periodic stream, and a run start ahead of its bit lies in the period before.
+    # periodic stream, where a negative start lies in the period before.
     size = victim.size
     starts = run_starts(np.concatenate([victim, victim]))[size:] - size
     instants = edges * ui + np.where(odd, offsets[1], offsets[0])
