@@ -36,12 +36,12 @@ figure comes from a drawn layout yet.
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, lane run; words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
 | Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, lane run |
-| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 487.8 mV | 445.1 mV | 461.7 mV | schematic, lane run, 167 sampling edges |
-| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 9.1 % (532.1 mV) | 20.4 % (536.0 mV), missed | 10.5 % (510.0 mV) | model against schematic, lane run |
-| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 2.96 | 2.63 | 3.37 | schematic, lane run, over the compared words |
-| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | no figure | model with transistor delays, model bench of the clean-clone CI run; half speed 47.9 and 49.1 ns; at fast the half-speed training ends in failure code 7 and the bench stops (listed) |
-| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | | model with transistor settling, model run; listed in `signoff/pending` |
-| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | no figure | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, model run |
+| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 487.8 mV | 454.7 mV | 461.7 mV | schematic, lane run, 167 sampling edges |
+| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 9.1 % (532.1 mV) | 0.8 % (458.5 mV) | 10.5 % (510.0 mV) | model against schematic, lane run; typical and fast are from lane runs before the model took the CTLE's fall correction, which brought slow down from 20.4 %; `model/pattern_check.py` gives 2.4 % and 0.8 % there now (model README) |
+| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 2.96 | 2.62 | 3.37 | schematic, lane run, over the compared words |
+| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | 23.62 | model with transistor delays, model run; half speed 46.7, 47.9 and 46.7 ns |
+| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | 180, missed | model with transistor settling, model run; listed in `signoff/pending` |
+| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | 0 and 0 | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, model run |
 | Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.535 | | | schematic, `signoff sim ... tune`, tuning control in d_cosim |
 | Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.003 | | | schematic, same run |
 | Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json` |

@@ -30,5 +30,5 @@ fall, and `record_dc_error_mv` is now 1 to 5 mV at every corner.
 On `model/pattern_check.py` runs at the codes trained on this version, the model's eye is within 1.1 % of the
 transistors at slow, 2.4 % at typical and 0.8 % at fast at full speed, and 7.4 % and 0.3 % at half speed at slow
 and fast. The same runs without the correction give 17.6 %, 9.4 %, 3.3 %, 26.3 % and 3.8 %. The table in the
-model's README gives the eyes. The pattern check holds the slicers in reset and has no strobe path, so the lane's
-figure can still differ from it by the slicers' kickback and the clock's timing.
+model's README gives the eyes. The lane run at slow (`signoff sim ... lane --corner slow`) then gave 454.7 mV
+against the model's 458.5 mV, 0.8 %, with 0 errors in 144 bits. The lane was not run again at typical and fast.
