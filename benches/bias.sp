@@ -3,9 +3,9 @@ Bias wake from idle with one DQ slice as load
 * Run: signoff sim signoff/slice.toml bias --corner slow, which supplies the corner and the cells.
 
 * Pick the bank code that the replica loop locks at this corner, keyed on the passives as the
-* ctle bench does (3 at res/cap high, 12 at nominal, 27 at res/cap low).
+* ctle bench does (5 at res/cap high, 13 at nominal, 24 at res/cap low).
 .param rc_corner = {sw_sky130_fd_pr__res_high_po_rs / 325 * sw_cap_mim_ca / 2e-15}
-.param cap_code = {rc_corner > 1.15 ? 3 : (rc_corner < 0.87 ? 27 : 12)}
+.param cap_code = {rc_corner > 1.15 ? 5 : (rc_corner < 0.87 ? 24 : 13)}
 .param c4 = {floor(cap_code / 16)}
 .param c3 = {floor(cap_code / 8) - 2 * floor(cap_code / 16)}
 .param c2 = {floor(cap_code / 4) - 2 * floor(cap_code / 8)}

@@ -2,10 +2,10 @@ CTLE boost over the eight presets
 
 * Pick the bank code that the replica loop locks at this corner. The loop follows the RC of the
 * kit's res_high_po and MIM units, so the code is keyed on the sheet resistance and MIM density of
-* the corner that is loaded (3 at res/cap high, 12 at nominal, 27 at res/cap low, as the tune bench
+* the corner that is loaded (5 at res/cap high, 13 at nominal, 24 at res/cap low, as the tune bench
 * locks them). A supply-derived parameter would not see the passives.
 .param rc_corner = {sw_sky130_fd_pr__res_high_po_rs / 325 * sw_cap_mim_ca / 2e-15}
-.param cap_code = {rc_corner > 1.15 ? 3 : (rc_corner < 0.87 ? 27 : 12)}
+.param cap_code = {rc_corner > 1.15 ? 5 : (rc_corner < 0.87 ? 24 : 13)}
 .param c4 = {floor(cap_code / 16)}
 .param c3 = {floor(cap_code / 8) - 2 * floor(cap_code / 16)}
 .param c2 = {floor(cap_code / 4) - 2 * floor(cap_code / 8)}

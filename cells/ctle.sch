@@ -347,11 +347,11 @@ C {devices/lab_pin.sym} 1731 3200 0 0 {name=l223 lab=hb}
 C {devices/lab_pin.sym} 1771 3200 0 0 {name=l224 lab=vss}
 T {shorts chain B unless half=1} 1811 3160 0 0 0.2 0.2 {}
 T {MIM bank} 0 3460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=CFp model=cap_mim_m3_1 W=3 L=3 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3600 0 0 {name=CFp model=cap_mim_m3_1 W=3.45 L=3.45 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3570 0 0 {name=l225 lab=tp}
 C {devices/lab_pin.sym} 0 3630 0 0 {name=l226 lab=kfp}
-T {24 fixed units} 40 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 198 3600 0 0 {name=CFn model=cap_mim_m3_1 W=3 L=3 MF=24 spiceprefix=X}
+T {16 fixed units of 3.45 um, the replica bank's rule} 40 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 198 3600 0 0 {name=CFn model=cap_mim_m3_1 W=3.45 L=3.45 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 198 3570 0 0 {name=l227 lab=tn}
 C {devices/lab_pin.sym} 198 3630 0 0 {name=l228 lab=kfn}
 C {sky130_fd_pr/nfet_01v8.sym} 358 3600 0 0 {name=MKF W=12 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -360,11 +360,11 @@ C {devices/lab_pin.sym} 378 3630 0 0 {name=l230 lab=kfn}
 C {devices/lab_pin.sym} 338 3600 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 378 3600 0 0 {name=l232 lab=vss}
 T {always on, same series switch as the groups} 418 3560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 779 3600 0 0 {name=C0p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 779 3600 0 0 {name=C0p model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 779 3570 0 0 {name=l233 lab=tp}
 C {devices/lab_pin.sym} 779 3630 0 0 {name=l234 lab=k0p}
 T {1 unit} 819 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 939 3600 0 0 {name=C0n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 939 3600 0 0 {name=C0n model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 939 3570 0 0 {name=l235 lab=tn}
 C {devices/lab_pin.sym} 939 3630 0 0 {name=l236 lab=k0n}
 C {sky130_fd_pr/nfet_01v8.sym} 1099 3600 0 0 {name=MK0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -373,11 +373,11 @@ C {devices/lab_pin.sym} 1119 3630 0 0 {name=l238 lab=k0n}
 C {devices/lab_pin.sym} 1079 3600 0 0 {name=l239 lab=cap0}
 C {devices/lab_pin.sym} 1119 3600 0 0 {name=l240 lab=vss}
 T {W scaled with the group, Ron x C near 20 ps} 1159 3560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 3600 0 0 {name=C1p model=cap_mim_m3_1 W=3 L=3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 3600 0 0 {name=C1p model=cap_mim_m3_1 W=3.45 L=3.45 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3570 0 0 {name=l241 lab=tp}
 C {devices/lab_pin.sym} 1520 3630 0 0 {name=l242 lab=k1p}
 T {2 units} 1560 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3600 0 0 {name=C1n model=cap_mim_m3_1 W=3 L=3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3600 0 0 {name=C1n model=cap_mim_m3_1 W=3.45 L=3.45 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 3570 0 0 {name=l243 lab=tn}
 C {devices/lab_pin.sym} 1680 3630 0 0 {name=l244 lab=k1n}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 3600 0 0 {name=MK1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -385,11 +385,11 @@ C {devices/lab_pin.sym} 1860 3570 0 0 {name=l245 lab=k1p}
 C {devices/lab_pin.sym} 1860 3630 0 0 {name=l246 lab=k1n}
 C {devices/lab_pin.sym} 1820 3600 0 0 {name=l247 lab=cap1}
 C {devices/lab_pin.sym} 1860 3600 0 0 {name=l248 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=C2p model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3600 0 0 {name=C2p model=cap_mim_m3_1 W=3.45 L=3.45 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 3570 0 0 {name=l249 lab=tp}
 C {devices/lab_pin.sym} 2000 3630 0 0 {name=l250 lab=k2p}
 T {4 units} 2040 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 3600 0 0 {name=C2n model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 3600 0 0 {name=C2n model=cap_mim_m3_1 W=3.45 L=3.45 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 3570 0 0 {name=l251 lab=tn}
 C {devices/lab_pin.sym} 2160 3630 0 0 {name=l252 lab=k2n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3820 0 0 {name=MK2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -397,11 +397,11 @@ C {devices/lab_pin.sym} 20 3790 0 0 {name=l253 lab=k2p}
 C {devices/lab_pin.sym} 20 3850 0 0 {name=l254 lab=k2n}
 C {devices/lab_pin.sym} -20 3820 0 0 {name=l255 lab=cap2}
 C {devices/lab_pin.sym} 20 3820 0 0 {name=l256 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 3820 0 0 {name=C3p model=cap_mim_m3_1 W=3 L=3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 3820 0 0 {name=C3p model=cap_mim_m3_1 W=3.45 L=3.45 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 3790 0 0 {name=l257 lab=tp}
 C {devices/lab_pin.sym} 160 3850 0 0 {name=l258 lab=k3p}
 T {8 units} 200 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 3820 0 0 {name=C3n model=cap_mim_m3_1 W=3 L=3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 3820 0 0 {name=C3n model=cap_mim_m3_1 W=3.45 L=3.45 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 3790 0 0 {name=l259 lab=tn}
 C {devices/lab_pin.sym} 320 3850 0 0 {name=l260 lab=k3n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 3820 0 0 {name=MK3 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -409,11 +409,11 @@ C {devices/lab_pin.sym} 500 3790 0 0 {name=l261 lab=k3p}
 C {devices/lab_pin.sym} 500 3850 0 0 {name=l262 lab=k3n}
 C {devices/lab_pin.sym} 460 3820 0 0 {name=l263 lab=cap3}
 C {devices/lab_pin.sym} 500 3820 0 0 {name=l264 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 3820 0 0 {name=C4p model=cap_mim_m3_1 W=3 L=3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 3820 0 0 {name=C4p model=cap_mim_m3_1 W=3.45 L=3.45 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 640 3790 0 0 {name=l265 lab=tp}
 C {devices/lab_pin.sym} 640 3850 0 0 {name=l266 lab=k4p}
 T {16 units} 680 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3820 0 0 {name=C4n model=cap_mim_m3_1 W=3 L=3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3820 0 0 {name=C4n model=cap_mim_m3_1 W=3.45 L=3.45 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 800 3790 0 0 {name=l267 lab=tn}
 C {devices/lab_pin.sym} 800 3850 0 0 {name=l268 lab=k4n}
 C {sky130_fd_pr/nfet_01v8.sym} 960 3820 0 0 {name=MK4 W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}

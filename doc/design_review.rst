@@ -222,9 +222,10 @@ specification and the plan. The plan was fixed where the case held, and no limit
      - The replica comparators' offset was about 16 mV (1σ) against 10 mV, and the fast corner locked at code
        30, one code from the top.
      - medium
-     - Comparators resized for 10 mV (1σ), and the bank kept two codes from each end.
-     - replica_rc_mismatch (five samples) and replica_rc at every corner. The resize and the bank range are
-       not done yet (listed as ``replica_offset`` and ``replica_range``).
+     - Latch nfets of the comparators at W=2 L=0.3 (6.1 mV over sixteen samples), and a bank of 16 fixed
+       and 31 switched MIM units of 3.45 µm, which locks at codes 5, 13 and 24 at slow, typical and fast.
+     - replica_comparator_offset (sixteen samples), replica_rc_mismatch (five samples) and replica_rc at
+       every corner. The notes Replica comparator offset and Replica bank range hold the runs.
    * - T9
      - The pad presented about 145 fF at 1.26 V against the 200 fF that the channel specification includes.
      - medium

@@ -42,8 +42,10 @@ figure comes from a drawn layout yet.
 | Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | no figure | model with transistor delays, model bench of the clean-clone CI run; half speed 47.9 and 49.1 ns; at fast the half-speed training ends in failure code 7 and the bench stops (listed) |
 | Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 200, missed | 220, missed | | model with transistor settling, model run; listed in `signoff/pending` |
 | Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | no figure | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, model run |
-| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.535 | | | schematic, `signoff sim ... tune`, tuning control in d_cosim |
-| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.003 | | | schematic, same run |
+| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.636 | 4.727 | 4.426 | schematic, `signoff sim signoff/slice.toml tune --corner X -j 2`, tuning control in d_cosim; codes 13, 5 and 24 |
+| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, same runs; codes 12, 4 and 23 |
+| Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.497 to 4.627 | | | schematic, same typical run, fixed seeds 1 to 5 |
+| Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 (mean +5.0) | | | schematic, `signoff sim signoff/slice.toml replica_offset --corner typical --samples 16` |
 | Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json` |
 | Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, `signoff sim ... channel` |
 | Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, `signoff sim ... demux` |
@@ -63,6 +65,10 @@ drawn by `model/plot_training.py` from the typical training that the lane run ma
 ![Eye at the slicer input, slow corner](doc/plots/eye_slow.png)
 ![Training on the model, typical corner](doc/plots/training_typical.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
+
+The replica's comparators and the MIM banks of the replica and the CTLE changed after the lane, model, bias
+and logic figures above were made (notes Replica comparator offset and Replica bank range). Those runs have
+not been made again. The replica rows above come from runs of the changed cells.
 
 `make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
 comparator thresholds raised by 9.7 mV. Its last recorded run was made with the counter that summed both

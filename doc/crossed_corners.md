@@ -147,10 +147,10 @@ Run times are wall-clock seconds on a shared eight-core machine, one ngspice pro
 | term | `slow_fets_fast_passives_cold_high` | R min 51.48 ohm; R max 51.92 ohm | met | 2 |
 | term | `fast_fets_slow_passives_cold` | R min 64.58 ohm; R max 64.81 ohm | met (extra case) | 2 |
 | term | `fast_fets_slow_passives_hot_low` | R min 72.29 ohm; R max 72.52 ohm | met | 2 |
-| tune | `slow_cold` | d_cosim output count 11 of 24; printed: code 1, half code 3, RC 4.425 ns, half 8.881 ns, no fail flag | void | 470 |
-| tune | `fast_hot_low` | d_cosim output count 11 of 24; printed: code 27, half code 25, RC 4.638 ns, half 9.219 ns, no fail flag | void | 302 |
-| tune | `slow_fets_fast_passives_cold` | d_cosim output count 11 of 24; printed: code 21, half code 29, RC 4.298 ns, half 9.061 ns, no fail flag | void | 300 |
-| tune | `fast_fets_slow_passives_hot_low` | d_cosim output count 11 of 24; printed: code 3, half code 1, RC 4.586 ns, half 9.017 ns, no fail flag | void | 350 |
+| tune | `slow_cold` | code 4, half code 5; RC 4.567 ns, half 8.936 ns; no fail flag | met | 235 |
+| tune | `fast_hot_low` | code 22, half code 21; RC 4.562 ns, half 9.178 ns; no fail flag | met | 226 |
+| tune | `slow_fets_fast_passives_cold` | code 18, half code 24; RC 4.283 ns, half 9.024 ns; no fail flag | met | 228 |
+| tune | `fast_fets_slow_passives_hot_low` | code 5, half code 3; RC 4.614 ns, half 8.875 ns; no fail flag | met | 215 |
 | wdrv | `fast_hot_low` | pull-down 36.37 ohm; pull-up 35.43 ohm | met | 3 |
 | wdrv | `slow_cold` | pull-down 41.67 ohm; pull-up 41.90 ohm | met | 5 |
 | wdrv | `slow_fets_fast_passives_hot` | pull-down 37.36 ohm; pull-up 36.71 ohm | met (extra case) | 4 |
@@ -171,7 +171,6 @@ The clock buffer's own duty error (`duty_clk` of the strobe path testbench, whic
 | pad_esd | capacitance at 1.26 V | 216.2 fF at `slow_cold`, 205.1 fF at `slow_fets_fast_passives_hot`, 201.4 fF at `fast_fets_slow_passives_hot_low` (≤ 200 fF) | The cell is 200 fF at typical, the plate follows the capacitance corner and the clamp junctions grow hot and at a low VDDQ. The channel loss stays 5.045 to 5.048 dB. | Kept as a row. Note "Pad capacitance over the crossed corners". |
 | clk_buf, strobe testbench | gating check of `benches/strobe.sp` | first clk pulse 496.6 ps at `fast_hot_low`, 518.8 ps at `slow_cold` (≥ 562.5 ps); the deck exits 1 and no strobe figure counts | The first strobe pulse after start-up is short, and the gate's retiming flops have no reset, so the operating point can leave them open before any edge clocks in the low enable. | Mended in a copy, `benches/crossed/strobe.sp`, which opens the gate a quarter period after the third strobe edge and counts pulses from there. Every crossing passes with it. Note "clk_buf passes the first strobe pulse from an undefined gate state". |
 | bias | wake to 1 % | 190.7, 144.8, 190.0 and 145.6 ns (≤ 30 ns) | The slicer thresholds settle slowly after the DAC mirrors inside the slicer discharge in idle, the open item on bias wake. | Kept as a row. Already described in the note "Slicer DAC wake after idle". |
-| replica (tune) | every run is void | see Results | `rtl/tune_ctrl.sv` now has 24 output bits, and `benches/tune.sp` maps 11, so ngspice warns of a mismatched output count and the run does not count. | Recorded, not mended. The printed figures are within the specification's limits at all four crossings. |
 
 ## Blocks under change
 
@@ -180,10 +179,10 @@ Three cells were being changed by other work while these runs were made. They we
 | Block | Bench | Version run | Change in |
 |---|---|---|---|
 | bias | `benches/bias.sp` (00:29) | `cells/bias.sch` of 00:11, netlist of 00:11; runs 02:07 to 02:41 UTC | yes, the enable gates the CTLE and DAC tails |
-| replica | `benches/tune.sp` (00:16) with `build/rtl/tune_ctrl.vvp` (00:52, from `rtl/tune_ctrl.sv`) | `cells/replica.sch` of 2026-12-20 23:48; runs 01:59 to 02:31 UTC | no, the comparator resize was not in the sheet, and the bench is broken against the current logic (see Failures) |
+| replica | `benches/tune.sp` with `build/rtl/tune_ctrl.vvp` from `rtl/tune_ctrl.sv` | `cells/replica.sch` and `cells/replica/` with the resized comparators and the 3.45 µm bank (note "Replica bank range"); the four tune runs were made again on 2026-12-21 from 07:02 to 07:10 UTC with `-j 2` | yes, the comparators, the bank and the sheet's drawing |
 | demux | `benches/demux.sp` (00:38) | `cells/demux.sch` and `cells/demux/` of 00:11, netlist of 01:25; runs 02:09 to 02:43 UTC | yes, `wclk_q` is drawn and its check passes at all four crossings |
 
-The printed tuning figures are worth a second look once the bench runs again. With ss transistors and low passives at −20 °C, the loop locked at code 21 at 100 MHz but at code 29 at 50 MHz with the legs doubled, and RC came to 4.298 ns, 5.5 % below 4.55 ns.
+The tune runs now count, and every replica row is met at the four crossings. With ss transistors and low passives at −20 °C the loop still locks at a half-mode code well above the full-speed one (24 against 18), and RC is 4.283 ns, 5.9 % below 4.55 ns. The lowest code at any crossing is 3 (half mode, ff with high passives, 105 °C) and the highest 24 (half mode, ss with low passives, −20 °C), so every lock keeps three or more codes spare at each end. Those runs had no comparator offset applied.
 
 ## What was not run
 

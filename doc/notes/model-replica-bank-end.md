@@ -21,3 +21,8 @@ loop flags a calibration failure instead of locking.
 Widen the bank so that the fast and slow crossings both sit two codes or more from the ends, either with more
 units in the bank or with a smaller fixed part, then run `python3 model/blocks.py --corner fast` and `--corner
 slow` and check `replica.target_code` and `replica.target_code_half` in the files they write.
+
+The bank now has 16 fixed units and 31 switched units of 3.45 µm ("Replica bank range"). A sweep of the
+time constant over the codes on the schematic netlist, made with the same charging measurement outside this
+script, crosses the target at code 4.35 (4.06 in half mode) at slow and at code 25.5 (23.4) at fast. The
+script itself has not been run again at slow and fast.

@@ -1,16 +1,18 @@
 # Tuning loop results
 
-The figures below come from the tuning testbench (`benches/tune.sp`) on the schematic netlist of the replica, with the counter running in d_cosim, through `signoff sim signoff/slice.toml tune --corner NAME`. The codes are the frozen counter codes that the step measurement saw, and the code register held the same code in every run.
+The figures below come from the tuning testbench (`benches/tune.sp`) on the schematic netlist of the replica, with the counter running in d_cosim, through `signoff sim signoff/slice.toml tune --corner NAME -j 2`. The codes are the frozen counter codes that the step measurement saw, and the code register held the same code in every run. The replica has comparators with W=2 L=0.3 latch nfets ("Replica comparator offset") and a bank of 16 fixed and 31 switched units of 3.45 µm ("Replica bank range").
 
-| corner | code | RC at 100 MHz | code, half mode | RC at 50 MHz, half mode |
-|---|---|---|---|---|
-| typical | 13 | 4.535 ns | 13 | 9.239 ns |
-| slow | 2 | 4.541 ns | 2 | 9.133 ns |
-| fast | 30 | 4.524 ns | 28 | 9.115 ns |
+| corner | code | RC at 100 MHz | code, half mode | RC at 50 MHz, half mode | run |
+|---|---|---|---|---|---|
+| typical | 13 | 4.636 ns | 12 | 9.139 ns | out-typ |
+| slow | 5 | 4.727 ns | 4 | 9.091 ns | out-sf |
+| fast | 24 | 4.426 ns | 23 | 9.020 ns | out-sf |
+
+The five mismatch samples of replica_rc_mismatch (typical, fixed seeds 1 to 5, mismatch in every device of the replica) locked at codes 13, 13, 13, 12 and 12 and gave RC from 4.497 ns to 4.627 ns at 100 MHz (half mode 8.862 ns to 9.155 ns). The threshold tap moved by −2.2 mV to −1.0 mV from resistor mismatch in these samples.
 
 ## Duty runs
 
-`make tune-duty` runs the same testbench at the typical corner with the word clock at 49.5% and at 50.5% duty, and with the threshold of both comparators raised by a current into the reference tap. The tap moved by 9.7 mV, which stands for the 10 mV offset budget in the direction that lowers the lock. These runs are recorded here and hold no row.
+`make tune-duty` runs the same testbench at the typical corner with the word clock at 49.5% and at 50.5% duty, and with the threshold of both comparators raised by a current into the reference tap. The tap moved by 9.7 mV, which stands for the 10 mV offset budget in the direction that lowers the lock. These runs are recorded here and hold no row. They were made with the first comparators and bank and have not been run again since.
 
 | duty | code | RC at 100 MHz | code, half mode | RC at 50 MHz, half mode |
 |---|---|---|---|---|
@@ -21,6 +23,8 @@ Both duty cycles lock on the same code, so the duty error cancels between the tw
 
 ## Open items
 
-The loop reaches code 2 at the slow corner and code 30 at the fast corner. The bank was planned to leave two spare codes at each end with the offset included, and at the fast corner only one is left before the offset. The span is wider than the 0.71 to 1.33 spread of the kit's poly and MIM alone. Two causes are likely and have not been separated by simulation: part of each leg is transistor on-resistance (driver and bypass gate), which follows the transistor corner, and the comparator input and the bypass gate junctions add capacitance on the node that the bank does not scale.
+The earlier bank reached code 2 at the slow corner and code 30 at the fast corner, and the comparator offset was estimated at 16 mV (1σ). Both are mended, as the notes "Replica bank range" and "Replica comparator offset" describe. The span of the time constant per code over the corners (2.0) is wider than the 0.71 to 1.33 spread of the kit's poly and MIM alone. The share of the transistor on-resistance in that spread has not been separated by simulation.
 
-The comparator offset from mismatch was estimated on a copy of the comparator with the kit's mismatch models switched on (MC_MM_SWITCH=1), eight seeds at the typical corner, with the replica and reference impedances at its inputs. The offsets spread with a standard deviation of 16 mV (mean 0.4 mV, extremes -13.5 mV and 28.1 mV), so the 10 mV budget is not met by sizing alone.
+## Planted fault
+
+`tests/faults/replica_bypass_select.patch` exchanges the half and half_b labels on the select pins of both replica legs. On a copy of the project with the patch applied (`make cells rtl`, then the tune bench at typical without samples, out-fault) the loop locked at code 3 and code 29 in half mode, with RC 6.274 ns at 100 MHz and 7.032 ns at 50 MHz, so replica_rc and replica_rc_half_speed are both missed.
