@@ -25,4 +25,6 @@ slow` and check `replica.target_code` and `replica.target_code_half` in the file
 The bank now has 16 fixed units and 31 switched units of 3.45 µm ("Replica bank range"). A sweep of the
 time constant over the codes on the schematic netlist, made with the same charging measurement outside this
 script, crosses the target at code 4.35 (4.06 in half mode) at slow and at code 25.5 (23.4) at fast. The
-script itself has not been run again at slow and fast.
+script itself was run again only at typical (`python3 model/blocks.py --corner typical --out
+model/params_typical.json`, two jobs, about two minutes), where it puts the crossing at code 12.64 and 11.99 in
+half mode. It has not been run again at slow and fast.
