@@ -66,9 +66,10 @@ drawn by `model/plot_training.py` from the typical training that the lane run ma
 ![Training on the model, typical corner](doc/plots/training_typical.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
-The replica's comparators and the MIM banks of the replica and the CTLE changed after the lane, model, bias
-and logic figures above were made (notes Replica comparator offset and Replica bank range). Those runs have
-not been made again. The replica rows above come from runs of the changed cells.
+The replica's comparators and the MIM banks of the replica and the CTLE changed after the lane, model and
+bias figures above were made (notes Replica comparator offset and Replica bank range). Those runs have not
+been made again. The replica rows above come from runs of the changed cells, and the logic bench was run
+again on the typical parameters measured on them (0 failures, 13 cases, 0 unknown bits).
 
 `make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
 comparator thresholds raised by 9.7 mV. Its last recorded run was made with the counter that summed both
