@@ -599,8 +599,8 @@ def analyse_slicer_dac(folder, text, settings, results):
     return dac
 
 
-THRESHOLD_WINDOW = 0.03
-THRESHOLD_STEPS = 9
+THRESHOLD_WINDOW = 0.06
+THRESHOLD_STEPS = 10
 
 
 def make_slicer_threshold(settings, results):
