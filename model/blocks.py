@@ -275,7 +275,7 @@ def tuned_code(codes, rc, target):
 
 def make_replica(settings, results):
     return fill("replica_rc.sp", {"HEADER": settings["header"], "NETLIST": settings["netlist"],
-                                  "FALL": "21n", "FALL_END": "21.1n", "STOP": "45n"})
+                                  "FALL": "61n", "FALL_END": "61.1n", "STOP": "125n"})
 
 
 def analyse_replica(folder, text, settings, results):
