@@ -216,8 +216,11 @@ specification and the plan. The plan was fixed where the case held, and no limit
      - ``en`` low pulls ``nbias_dac`` to the rail, and the CTLE opens its own tails on the same signal while
        its mirror gate stays charged. The wake time comes from the bias bench with one slice as load.
      - ``bias`` bench at every corner feeds ``bias.wake_ns`` to the model's idle exit (idle_exit). The
-       slicer thresholds take 140 to 184 ns to settle after the wake, against 30 ns, so idle_exit is missed
-       (listed as ``bias_wake``).
+       first slicer DAC took 140 to 184 ns to settle after the wake, because its mirror gates discharged in
+       idle. The redrawn DAC hangs its arrays on diodes fed by fixed currents and settles in 19.1, 23.4 and
+       31.0 ns at typical, slow and fast, and idle_exit is 80 ns at every corner (model runs). The 31.0 ns
+       at fast stays listed against the 30 ns budget (``bias_wake``). The planted fault
+       ``slicer_cm_hold_size`` slows the threshold network's common mode and fails idle_exit.
    * - T8
      - The replica comparators' offset was about 16 mV (1σ) against 10 mV, and the fast corner locked at code
        30, one code from the top.
@@ -235,8 +238,9 @@ specification and the plan. The plan was fixed where the case held, and no limit
      - Every sheet but ``pad_esd`` was written by a script, with net labels on the pins and no wires, and the
        demux as 411 flat transistors.
      - medium
-     - The sheets are the sources and the generators are gone. ``bias``, ``pad_esd``, ``replica`` and
-       ``demux`` are redrawn with wires, the demux from small sheets of its repeated parts. The other sheets
+     - The sheets are the sources and the generators are gone. ``bias``, ``pad_esd``, ``replica``,
+       ``slicer`` and ``demux`` are redrawn with wires, the demux and the replica from small sheets of their
+       repeated parts. The other sheets
        keep their labelled form until they are redrawn (listed).
      - Reading the sheets; the demux netlist was compared with the flat one as a graph and matches, plus the
        ``wclk_q`` buffer.
