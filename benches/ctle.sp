@@ -11,6 +11,7 @@ CTLE boost over the eight presets
 .param c2 = {floor(cap_code / 4) - 2 * floor(cap_code / 8)}
 .param c1 = {floor(cap_code / 2) - 2 * floor(cap_code / 4)}
 .param c0 = {cap_code - 2 * floor(cap_code / 2)}
+.csparam vddqv = {vddq}
 
 * one CTLE with its own line, VREF, bias and slicer load
 .subckt preset_lane outp outn k4 k3 k2 k1 k0 vdd vss p2=0 p1=0 p0=0
@@ -198,5 +199,146 @@ echo "boost_min_db = $&bmin"
 echo "boost_max_db = $&bmax"
 echo "dc_gain_min = $&gmin"
 echo "dc_gain_max = $&gmax"
+
+* least margin of both input devices with every pad at VDDQ
+alter v.xlane0.vline dc = $&vddqv
+alter v.xlane1.vline dc = $&vddqv
+alter v.xlane2.vline dc = $&vddqv
+alter v.xlane3.vline dc = $&vddqv
+alter v.xlane4.vline dc = $&vddqv
+alter v.xlane5.vline dc = $&vddqv
+alter v.xlane6.vline dc = $&vddqv
+alter v.xlane7.vline dc = $&vddqv
+op
+let worst = 10
+let m = vector(2)
+let m[0] = v(outn0) - v(xlane0.xctle.sp) - @m.xlane0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp0) - v(xlane0.xctle.sn) - @m.xlane0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn1) - v(xlane1.xctle.sp) - @m.xlane1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp1) - v(xlane1.xctle.sn) - @m.xlane1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn2) - v(xlane2.xctle.sp) - @m.xlane2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp2) - v(xlane2.xctle.sn) - @m.xlane2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn3) - v(xlane3.xctle.sp) - @m.xlane3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp3) - v(xlane3.xctle.sn) - @m.xlane3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn4) - v(xlane4.xctle.sp) - @m.xlane4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp4) - v(xlane4.xctle.sn) - @m.xlane4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn5) - v(xlane5.xctle.sp) - @m.xlane5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp5) - v(xlane5.xctle.sn) - @m.xlane5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn6) - v(xlane6.xctle.sp) - @m.xlane6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp6) - v(xlane6.xctle.sn) - @m.xlane6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn7) - v(xlane7.xctle.sp) - @m.xlane7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp7) - v(xlane7.xctle.sn) - @m.xlane7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let top_mv = worst * 1000
+echo "pad at VDDQ: least saturation margin $&top_mv mV"
+set top = "$&top_mv"
+
+* least margin of both input devices with every pad at 0.72 V
+alter v.xlane0.vline dc = 0.72
+alter v.xlane1.vline dc = 0.72
+alter v.xlane2.vline dc = 0.72
+alter v.xlane3.vline dc = 0.72
+alter v.xlane4.vline dc = 0.72
+alter v.xlane5.vline dc = 0.72
+alter v.xlane6.vline dc = 0.72
+alter v.xlane7.vline dc = 0.72
+op
+let worst = 10
+let m = vector(2)
+let m[0] = v(outn0) - v(xlane0.xctle.sp) - @m.xlane0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp0) - v(xlane0.xctle.sn) - @m.xlane0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn1) - v(xlane1.xctle.sp) - @m.xlane1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp1) - v(xlane1.xctle.sn) - @m.xlane1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn2) - v(xlane2.xctle.sp) - @m.xlane2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp2) - v(xlane2.xctle.sn) - @m.xlane2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn3) - v(xlane3.xctle.sp) - @m.xlane3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp3) - v(xlane3.xctle.sn) - @m.xlane3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn4) - v(xlane4.xctle.sp) - @m.xlane4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp4) - v(xlane4.xctle.sn) - @m.xlane4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn5) - v(xlane5.xctle.sp) - @m.xlane5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp5) - v(xlane5.xctle.sn) - @m.xlane5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn6) - v(xlane6.xctle.sp) - @m.xlane6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp6) - v(xlane6.xctle.sn) - @m.xlane6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let m = vector(2)
+let m[0] = v(outn7) - v(xlane7.xctle.sp) - @m.xlane7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m[1] = v(outp7) - v(xlane7.xctle.sn) - @m.xlane7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if vecmin(m) < worst
+  let worst = vecmin(m)
+end
+let bottom_mv = worst * 1000
+echo "pad at 0.72 V: least saturation margin $&bottom_mv mV"
+set bottom = "$&bottom_mv"
+
+* refuse a margin that no operating point gave
+let sat_top_mv = $top
+let sat_bottom_mv = $bottom
+if sat_top_mv < -1800 or sat_top_mv > 1800 or sat_bottom_mv < -1800 or sat_bottom_mv > 1800
+  echo "saturation operating points out of range"
+  quit 1
+end
+let sat_mv = sat_top_mv
+if sat_bottom_mv < sat_top_mv
+  let sat_mv = sat_bottom_mv
+end
+echo "sat_margin_mv = $&sat_mv"
+echo "sat_margin_top_mv = $&sat_top_mv"
+echo "sat_margin_bottom_mv = $&sat_bottom_mv"
 .endc
 .end
