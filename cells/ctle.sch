@@ -63,37 +63,37 @@ C {devices/lab_pin.sym} 20 390 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l25 lab=en}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l26 lab=vss}
 T {cuts the divider current in idle} 60 320 0 0 0.2 0.2 {}
-T {PMOS current sources} 2100 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 140 0 0 {name=MPp W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 110 0 0 {name=l277 lab=vdd}
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l278 lab=outp}
-C {devices/lab_pin.sym} 2080 140 0 0 {name=l279 lab=pb}
-C {devices/lab_pin.sym} 2120 140 0 0 {name=l280 lab=vdd}
-T {18 x 20 uA, carries most of the tail current so that the loads drop little} 2160 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 140 0 0 {name=MPn W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 110 0 0 {name=l281 lab=vdd}
-C {devices/lab_pin.sym} 2720 170 0 0 {name=l282 lab=outn}
-C {devices/lab_pin.sym} 2680 140 0 0 {name=l283 lab=pb}
-C {devices/lab_pin.sym} 2720 140 0 0 {name=l284 lab=vdd}
-T {matched to MPp} 2760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=MPB W=6 L=0.25 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 370 0 0 {name=l285 lab=vdd}
-C {devices/lab_pin.sym} 2120 430 0 0 {name=l286 lab=pb}
-C {devices/lab_pin.sym} 2080 400 0 0 {name=l287 lab=pb}
-C {devices/lab_pin.sym} 2120 400 0 0 {name=l288 lab=vdd}
-T {diode, two units of the source} 2160 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MNB W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 370 0 0 {name=l289 lab=pb}
-C {devices/lab_pin.sym} 2520 430 0 0 {name=l290 lab=nbb}
-C {devices/lab_pin.sym} 2480 400 0 0 {name=l291 lab=nbias}
-C {devices/lab_pin.sym} 2520 400 0 0 {name=l292 lab=vss}
-T {two fingers of the tail unit, 40 uA} 2560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 400 0 0 {name=MEB W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 370 0 0 {name=l293 lab=nbb}
-C {devices/lab_pin.sym} 2920 430 0 0 {name=l294 lab=vss}
-C {devices/lab_pin.sym} 2880 400 0 0 {name=l295 lab=en}
-C {devices/lab_pin.sym} 2920 400 0 0 {name=l296 lab=vss}
-T {idle switch at the current density of MEp, lets pb rise and the sources close} 2960 360 0 0 0.2 0.2 {}
+T {PMOS current sources} 2800 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 140 0 0 {name=MPp W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 110 0 0 {name=l277 lab=vdd}
+C {devices/lab_pin.sym} 2820 170 0 0 {name=l278 lab=outp}
+C {devices/lab_pin.sym} 2780 140 0 0 {name=l279 lab=pb}
+C {devices/lab_pin.sym} 2820 140 0 0 {name=l280 lab=vdd}
+T {18 x 20 uA, most of the tail current} 2860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 140 0 0 {name=MPn W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 110 0 0 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 3420 170 0 0 {name=l282 lab=outn}
+C {devices/lab_pin.sym} 3380 140 0 0 {name=l283 lab=pb}
+C {devices/lab_pin.sym} 3420 140 0 0 {name=l284 lab=vdd}
+T {matched to MPp} 3460 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MPB W=6 L=0.25 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 370 0 0 {name=l285 lab=vdd}
+C {devices/lab_pin.sym} 2820 430 0 0 {name=l286 lab=pb}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l287 lab=pb}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=l288 lab=vdd}
+T {diode, two units of the source} 2860 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MNB W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 370 0 0 {name=l289 lab=pb}
+C {devices/lab_pin.sym} 3220 430 0 0 {name=l290 lab=nbb}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l291 lab=nbias}
+C {devices/lab_pin.sym} 3220 400 0 0 {name=l292 lab=vss}
+T {two fingers of the tail unit, 40 uA} 3260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 400 0 0 {name=MEB W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 370 0 0 {name=l293 lab=nbb}
+C {devices/lab_pin.sym} 3820 430 0 0 {name=l294 lab=vss}
+C {devices/lab_pin.sym} 3780 400 0 0 {name=l295 lab=en}
+C {devices/lab_pin.sym} 3820 400 0 0 {name=l296 lab=vss}
+T {idle switch at the current density of MEp, lets pb rise and the sources close} 3860 360 0 0 0.2 0.2 {}
 T {input pair} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=M1p W=10 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l27 lab=outn}
