@@ -192,15 +192,15 @@ T {5 uA, one W=1 L=1 unit} 40 1740 0 0 0.2 0.2 {}
 T {of the bias diode's quarter} 40 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPC W=0.42 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 T {21 uA into nb} 440 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNB W=0.42 L=0.5 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNB W=0.42 L=1 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 T {88 sink units,} 440 1700 0 0 0.2 0.2 {}
 T {0.24 uA a unit} 440 1720 0 0 0.2 0.2 {}
 T {source reference} 560 1250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MPB W=0.42 L=1 nf=1 mult=56 model=pfet_01v8_lvt spiceprefix=X}
-T {56 source units,} 640 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MPB W=0.42 L=2 nf=1 mult=112 model=pfet_01v8_lvt spiceprefix=X}
+T {112 source units,} 640 1330 0 0 0.2 0.2 {}
 T {0.24 uA a unit, +-350 mV at typical} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MAP W=1 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-T {15 uA, three units} 640 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MAP W=1 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {30 uA, six units} 640 1880 0 0 0.2 0.2 {}
 T {matched to MAS} 640 1900 0 0 0.2 0.2 {}
 N 0 1870 160 1870 {lab=nbias}
 N 160 1870 560 1870 {lab=nbias}
@@ -252,10 +252,10 @@ T {bit 0} 760 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 760 1700 0 0 {name=l310 lab=thr0}
 C {sky130_fd_pr/pfet_01v8.sym} 830 1500 0 0 {name=MIP0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 830 1700 0 0 {name=MIN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1400 0 0 {name=MPU0 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1400 0 0 {name=MPU0 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MPS0 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=MNS0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNU0 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNU0 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 760 1700 790 1700 {lab=thr0}
 N 790 1700 810 1700 {lab=thr0}
 N 810 1700 810 1500 {lab=thr0}
@@ -294,10 +294,10 @@ T {bit 1} 1160 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1160 1700 0 0 {name=l311 lab=thr1}
 C {sky130_fd_pr/pfet_01v8.sym} 1230 1500 0 0 {name=MIP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1230 1700 0 0 {name=MIN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MPU1 W=0.42 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MPU1 W=0.42 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=MPS1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1700 0 0 {name=MNS1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MNU1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MNU1 W=0.42 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 N 1160 1700 1190 1700 {lab=thr1}
 N 1190 1700 1210 1700 {lab=thr1}
 N 1210 1700 1210 1500 {lab=thr1}
@@ -336,10 +336,10 @@ T {bit 2} 1560 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1560 1700 0 0 {name=l312 lab=thr2}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 1500 0 0 {name=MIP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1630 1700 0 0 {name=MIN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1400 0 0 {name=MPU2 W=0.42 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1400 0 0 {name=MPU2 W=0.42 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MPS2 W=0.42 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=MNS2 W=0.42 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MNU2 W=0.42 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MNU2 W=0.42 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 N 1560 1700 1590 1700 {lab=thr2}
 N 1590 1700 1610 1700 {lab=thr2}
 N 1610 1700 1610 1500 {lab=thr2}
@@ -378,10 +378,10 @@ T {bit 3} 1960 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1960 1700 0 0 {name=l313 lab=thr3}
 C {sky130_fd_pr/pfet_01v8.sym} 2030 1500 0 0 {name=MIP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2030 1700 0 0 {name=MIN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1400 0 0 {name=MPU3 W=0.42 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1400 0 0 {name=MPU3 W=0.42 L=2 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1500 0 0 {name=MPS3 W=0.42 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1700 0 0 {name=MNS3 W=0.42 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MNU3 W=0.42 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MNU3 W=0.42 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 N 1960 1700 1990 1700 {lab=thr3}
 N 1990 1700 2010 1700 {lab=thr3}
 N 2010 1700 2010 1500 {lab=thr3}
@@ -420,10 +420,10 @@ T {bit 4} 2360 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 2360 1700 0 0 {name=l314 lab=thr4}
 C {sky130_fd_pr/pfet_01v8.sym} 2430 1500 0 0 {name=MIP4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2430 1700 0 0 {name=MIN4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MPU4 W=0.42 L=1 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MPU4 W=0.42 L=2 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1500 0 0 {name=MPS4 W=0.42 L=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1700 0 0 {name=MNS4 W=0.42 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1800 0 0 {name=MNU4 W=0.42 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1800 0 0 {name=MNU4 W=0.42 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 N 2360 1700 2390 1700 {lab=thr4}
 N 2390 1700 2410 1700 {lab=thr4}
 N 2410 1700 2410 1500 {lab=thr4}
@@ -462,10 +462,10 @@ T {bit 5} 2760 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 2760 1700 0 0 {name=l315 lab=thr5}
 C {sky130_fd_pr/pfet_01v8.sym} 2830 1500 0 0 {name=MIP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2830 1700 0 0 {name=MIN5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1400 0 0 {name=MPU5 W=0.42 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1400 0 0 {name=MPU5 W=0.42 L=2 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=MPS5 W=0.42 L=0.5 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=MNS5 W=0.42 L=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MNU5 W=0.42 L=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MNU5 W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 N 2760 1700 2790 1700 {lab=thr5}
 N 2790 1700 2810 1700 {lab=thr5}
 N 2810 1700 2810 1500 {lab=thr5}
@@ -504,10 +504,10 @@ T {bit 6} 3160 1250 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 3160 1700 0 0 {name=l316 lab=thr6}
 C {sky130_fd_pr/pfet_01v8.sym} 3230 1500 0 0 {name=MIP6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3230 1700 0 0 {name=MIN6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1400 0 0 {name=MPU6 W=0.42 L=1 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1400 0 0 {name=MPU6 W=0.42 L=2 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 1500 0 0 {name=MPS6 W=0.42 L=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 1700 0 0 {name=MNS6 W=0.42 L=0.5 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1800 0 0 {name=MNU6 W=0.42 L=0.5 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1800 0 0 {name=MNU6 W=0.42 L=1 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
 N 3160 1700 3190 1700 {lab=thr6}
 N 3190 1700 3210 1700 {lab=thr6}
 N 3210 1700 3210 1500 {lab=thr6}
@@ -543,10 +543,10 @@ N 3420 1830 3420 1920 {lab=vss}
 N 3420 1800 3460 1800 {lab=vss}
 N 3460 1800 3460 1920 {lab=vss}
 T {MIPk, MINk: minimum inverter for the switch gate} 760 2000 0 0 0.2 0.2 {}
-T {MPUk: source units, lvt L=1 in weak inversion, about 0.1 V of headroom} 760 2020 0 0 0.2 0.2 {}
+T {MPUk: source units, lvt L=2 for matching (lvt keeps the gate swing after idle small), about 0.1 V of headroom} 760 2020 0 0 0.2 0.2 {}
 T {MPSk: source switches, L=0.5 keeps the leakage of the off bits small at 105 C} 760 2040 0 0 0.2 0.2 {}
 T {MNSk: sink switches, gate at VDD, so they hold the units' drains near 1 V at every code} 760 2060 0 0 0.2 0.2 {}
-T {MNUk: sink units, L=0.5 keeps the sink gate small} 760 2080 0 0 0.2 0.2 {}
+T {MNUk: sink units, L=1 for matching, a longer gate wakes too slowly} 760 2080 0 0 0.2 0.2 {}
 N 980 1460 1380 1460 {lab=pb}
 N 1380 1460 1780 1460 {lab=pb}
 N 1780 1460 2180 1460 {lab=pb}

@@ -12,4 +12,4 @@ The slicer's DAC copies its 5 µA tail through two diode-connected mirrors befor
 
 No fix in the bias block meets 30 ns while the DAC is gated at `nbias_dac`. You have two ways out, both outside the bias block. Either the slicer gets its own idle switches, which cut the DAC currents while the mirror gates hold their charge (their leakage then limits how long an idle may last), or the DAC stays on in idle. With the DAC left on and only the CTLE gated, the slice wakes in 15 to 18 ns at every corner, and the four DACs draw 45 to 48 µA in idle at the lane's codes, less than the 82 µA that the bias block itself draws through idle. Until then the bias bench prints the threshold settling in `wake_threshold_ns` and counts it in `wake_ns`, so that the idle-exit count taken from the bench covers the thresholds.
 
-The slicer's DAC has since been redrawn so that each array hangs on a diode of fixed current (note "Slicer DAC range and wake"). The bias block is unchanged, and the thresholds at ±11 now settle in 19.1, 23.4 and 31.0 ns at typical, slow and fast on the bias bench.
+The slicer's DAC has since been redrawn so that each array hangs on a diode of fixed current (note "Slicer DAC range and wake"). The bias block is unchanged. With the DAC units lengthened for matching (note "Slicer DAC unit matching"), the thresholds at ±11 settle in 29.2, 33.5 and 26.2 ns at typical, slow and fast on the bias bench.

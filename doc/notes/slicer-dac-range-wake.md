@@ -27,4 +27,4 @@ The first three rows come from `benches/slicer.sp` run with ngspice through the 
 
 The thresholds at codes ±11 settle in 31.0 ns at the fast corner and 30.7 ns with ss transistors, low passives, 1.71 V and −20 °C, just over the 30 ns bias wake budget. Small and large codes settle more slowly than ±11. In a copy of the bias bench with the four slicers at codes ±1 and ±127 (run folder only, not kept in the project), codes ±1 took 88.2 ns and codes ±127 took 62.8 ns at typical. The cause is the common mode of the threshold network. In idle the CTLE outputs rise to VDD, and after the wake cm returns through the two 100 kΩ legs with a time constant near 27 ns. While it moves, the source node s and the sink node kk, each with the drains of 127 switch fingers, follow it, and their charge flows into ap and an. At code ±1 that charge current is as large as the code current, and it cancels between the two sides only to about 7 %. Removing the 200 fF on cm sped the return of cm but made codes ±11 settle later (30.9 ns against 19.0 ns at typical), so it was not kept. A cascode between each array and the sign switches, or CTLE outputs held near their common mode in idle, would take the moving nodes out of the current path.
 
-With ff transistors, high passives, 1.71 V and 105 °C the average step is 3.80 mV, but the step from code 0 to ±1 is 4.45 mV and the step at 1.0 V common mode is 4.57 mV, so single steps there exceed the 4 mV that the trim residual assumes. The clock to output at slow and cold is unchanged at 326.1 ps, and the trim bench has not been run on this DAC, so its unit mismatch is not yet known against the 5 mV residual.
+With ff transistors, high passives, 1.71 V and 105 °C the average step is 3.80 mV, but the step from code 0 to ±1 is 4.45 mV and the step at 1.0 V common mode is 4.57 mV, so single steps there exceed the 4 mV that the trim residual assumes. The clock to output at slow and cold is unchanged at 326.1 ps. On the trim bench this DAC missed the 5 mV residual on one of ten typical samples, and its units have since been lengthened (note "Slicer DAC unit matching"), which also changed the wake.

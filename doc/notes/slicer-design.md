@@ -18,9 +18,9 @@ q is 1 when v(inp) − v(inn) exceeds the threshold at the rising clock edge.
 
 ## Threshold DAC
 
-The DAC has a source array of PMOS units (pfet_01v8_lvt, W = 0.42 µm, L = 1 µm) and a sink array of NMOS units (nfet_01v8, W = 0.42 µm, L = 0.5 µm), each of 127 units in binary bits of 1 to 64 units. Every unit has its own switch finger, so each unit sees the same drops. The source array sums into node s, which the sign switches send to ap or an, and the sink array sums into kk, which reaches the other leg through R5 and a transmission gate. Each array hangs on a diode that carries a fixed current from nbias: 15 µA into 56 source units and 21 µA into 88 sink units, about 0.24 µA a unit. The diode gates therefore come back from idle at a rate that does not depend on the code. MIM capacitors of 100 fF on ap and an and 200 fF on cm hold these nodes against the clock kick of the threshold pair.
+The DAC has a source array of PMOS units (pfet_01v8_lvt, W = 0.42 µm, L = 2 µm) and a sink array of NMOS units (nfet_01v8, W = 0.42 µm, L = 1 µm), each of 127 units in binary bits of 1 to 64 units. Every unit has its own switch finger, so each unit sees the same drops. The source array sums into node s, which the sign switches send to ap or an, and the sink array sums into kk, which reaches the other leg through R5 and a transmission gate. Each array hangs on a diode that carries a fixed current from nbias: 30 µA into 112 source units and 21 µA into 88 sink units, about 0.24 to 0.27 µA a unit. The unit lengths are set by matching (note "Slicer DAC unit matching"). The diode gates therefore come back from idle at a rate that does not depend on the code. MIM capacitors of 100 fF on ap and an and 200 fF on cm hold these nodes against the clock kick of the threshold pair.
 
-The step is set by the res_high_po legs (5.3 kΩ) and the unit current. It is 2.79 mV at typical, 3.12 mV at slow and 2.41 mV at fast, averaged over the full range. The note "Slicer DAC range and wake" gives the history and the crossed corners.
+The step is set by the res_high_po legs (5.3 kΩ) and the unit current. It is 2.81 mV at typical, 3.12 mV at slow and 2.48 mV at fast, averaged over the full range. The note "Slicer DAC range and wake" gives the history and the crossed corners.
 
 ## Results
 
@@ -29,22 +29,22 @@ The slicer design bench (`benches/slicer.sp`) drives the inputs from a 1 kΩ sou
 | Figure | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|
 | Clock to q or qn at ±10 mV, worst of 1.0 and 1.35 V common mode (ps) | 219 | 284 | 166 | ≤ 300 at slow |
-| DAC step, average over ±127 (mV) | 2.79 | 3.12 | 2.54 | ≤ 4 |
-| DAC step near code 0, codes −2 to +2 (mV) | 2.95 | 3.25 | 2.80 | ≤ 4 |
-| DAC step at 1.0 / 1.35 V common mode (mV) | 3.18 / 2.60 | 3.85 / 2.82 | 2.72 / 2.42 | ≤ 4 |
-| Threshold at code ±127 (mV) | ±353.7 | ±396.2 | ±322.5 | ≥ ±200 |
-| Threshold at code 0 (mV) | −0.27 | −0.07 | −0.46 | |
-| Static step ap − an over all codes, min / max (mV) | 2.52 / 2.79 | 2.75 / 3.19 | 2.34 / 2.56 | monotonic |
+| DAC step, average over ±127 (mV) | 2.81 | 3.12 | 2.48 | ≤ 4 |
+| DAC step near code 0, codes −2 to +2 (mV) | 2.89 | 3.23 | 2.69 | ≤ 4 |
+| DAC step at 1.0 / 1.35 V common mode (mV) | 3.14 / 2.63 | 3.85 / 2.79 | 2.58 / 2.40 | ≤ 4 |
+| Threshold at code ±127 (mV) | ±356.9 | ±396.1 | ±314.4 | ≥ ±200 |
+| Threshold at code 0 (mV) | −0.27 | −0.09 | −0.46 | |
+| Static step ap − an over all codes, min / max (mV) | 2.55 / 2.75 | 2.76 / 3.17 | 2.33 / 2.47 | monotonic |
 | Threshold shift with the previous decision (mV) | 0.10 | 0.15 | 0.12 | |
 | Input capacitance at 800 MHz, reset / evaluate (fF) | 2.5 / 4.0 | 2.8 / 4.2 | 2.4 / 3.9 | ≤ 10 |
 | Clock pin capacitance, reset / evaluate (fF) | 12 / 15 | 12 / 15 | 12 / 15 | |
-| Supply power at 800 MHz, decision toggling, code 0 / 127 (µW) | 267 / 274 | 253 / 258 | 289 / 298 | 500 a slicer |
+| Supply power at 800 MHz, decision toggling, code 0 / 127 (µW) | 292 / 300 | 277 / 282 | 316 / 323 | 500 a slicer |
 
-The sampled codes (0, ±1, ±2, ±32, ±64, ±127) are monotonic at every corner, and the static sweep of ap − an rises at every one of the 255 codes at every corner. Nominal models only: no mismatch sample was run, so the offset at code 0 is the systematic one. The supply power excludes the clock pin, which the clock buffers drive, and includes the 41 µA that the DAC's diodes draw at every code. The figures come from the runs of the redrawn DAC described in the note "Slicer DAC range and wake".
+The sampled codes (0, ±1, ±2, ±32, ±64, ±127) are monotonic at every corner, and the static sweep of ap − an rises at every one of the 255 codes at every corner. Nominal models only, so the offset at code 0 is the systematic one. The trim bench covers mismatch. The supply power excludes the clock pin, which the clock buffers drive, and includes the 56 µA that the DAC's diodes draw at every code. The figures come from `benches/slicer.sp` and `benches/slicer_dac.sp` run with ngspice on the longer units, through the corner headers that `signoff sim` wrote for the bias bench.
 
 ## Threshold per code at the typical corner
 
-Thresholds in mV for codes 0 to 127 (thr7 = 1). A code with thr7 = 0 gives the same magnitude with a negative sign. The values are ap − an from the static sweep at typical, scaled by the ratio of the measured threshold to ap − an at the sampled codes (1.02 to 1.10, interpolated in code). The systematic offset at code 0 is left out.
+Thresholds in mV for codes 0 to 127 (thr7 = 1). A code with thr7 = 0 gives the same magnitude with a negative sign. The values are ap − an from the static sweep at typical, scaled by the ratio of the measured threshold to ap − an at the sampled codes (1.02 to 1.10, interpolated in code). The systematic offset at code 0 is left out. The table was taken with the shorter DAC units of the note "Slicer DAC range and wake". With the present units the design bench's thresholds at the sampled codes lie within 3.2 mV of it (356.9 mV at code 127 against 353.7 mV).
 
 | code | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
 |---|---|---|---|---|---|---|---|---|

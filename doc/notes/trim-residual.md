@@ -30,3 +30,5 @@ The driver now judges each probe over the sequencer's window, with a warm-up cyc
 | Residual (mV) | 3.375 | 4.125 | 2.125 | 2.375 | 4.875 | 3.625 | 1.875 | 2.125 | 1.625 | 1.125 |
 
 The worst sample sits 0.125 mV inside the limit, which is about the resolution of the trip search, so the row has no margin. At slow and fast only samples 1 and 2 have run with the current driver (same command with `--samples 2`): 3.875 and 2.875 mV at slow, 2.625 and 2.875 mV at fast. Ten samples at slow and fast have not been run. If you need margin, let the sequencer wait longer before it judges a probe, or give the DAC diode a standing current so that small codes settle faster. A DAC with finer steps or matched bit weights shrinks the two smaller parts.
+
+The DAC has been redrawn twice since these runs. The second DAC missed 5 mV on one typical sample (5.875 mV), and the same DAC with longer units met it on all ten (worst 4.375 mV). The note "Slicer DAC unit matching" gives both sets of figures.
