@@ -34,22 +34,22 @@ figure comes from a drawn layout yet.
 
 | Row | Limit | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, same lane runs; words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
-| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, lane run |
-| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 501.7 mV | 487.8 mV | 483.6 mV | schematic, lane runs of 2026-12-21 on the redrawn slicer DAC and replica, before the DAC units were lengthened |
-| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 1.96 % (511.5 mV) | 0.92 % (492.2 mV) | 2.22 % (494.3 mV) | model against schematic, same lane runs |
-| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.10 | 2.74 | 3.53 | schematic, same lane runs, over the compared words |
-| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | 23.62 | model with transistor delays, model runs of 2026-12-21; half speed 46.7, 47.9 and 46.7 ns |
-| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 80 | 80 | 80 | model with transistor settling, same model runs on the redrawn slicer DAC (before its units were lengthened); half speed 160 ns |
-| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | 0 and 0 | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, same model runs |
-| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.636 | 4.727 | 4.426 | schematic, `signoff sim signoff/slice.toml tune --corner X -j 2`, tuning control in d_cosim; codes 13, 5 and 24 |
-| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, same runs; codes 12, 4 and 23 |
-| Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.497 to 4.627 | | | schematic, same typical run, fixed seeds 1 to 5 |
-| Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 (mean +5.0) | | | schematic, `signoff sim signoff/slice.toml replica_offset --corner typical --samples 16` |
-| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, measured on the lengthened DAC units |
-| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, `signoff sim ... channel` |
-| Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, `signoff sim ... demux` |
-| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.375 | 4.625 | 3.375 | schematic, `signoff sim signoff/slice.toml trim --corner X --samples 10`, ten samples at each corner on the lengthened DAC units |
+| PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, lane bench of the CI run of 2026-12-21 on a clean clone (commit 476c92e); words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
+| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, same CI run |
+| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 501.7 mV | 487.8 mV | 483.6 mV | schematic, lane bench of the same CI run |
+| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 1.96 % (511.5 mV) | 0.92 % (492.2 mV) | 2.21 % (494.3 mV) | model against schematic, same CI run |
+| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.16 | 2.80 | 3.60 | schematic, same CI run, over the compared words |
+| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | 23.62 | model with transistor delays, model bench of the same CI run; half speed 46.7, 47.9 and 46.7 ns |
+| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 90 | 80 | 80 | model with transistor settling, model bench of the same CI run; half speed 160 ns at every corner |
+| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | 0 and 0 | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, same CI run |
+| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.636 | 4.727 | 4.426 | schematic, tune bench with the tuning control in d_cosim, same CI run; codes 13, 5 and 24 |
+| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, same CI run; codes 12, 4 and 23 |
+| Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.497 to 4.627 | | | schematic, same CI run, fixed seeds |
+| Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 | | | schematic, same CI run |
+| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, same CI run |
+| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, same CI run |
+| Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, same CI run |
+| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.375 | 4.625 | 3.375 | schematic; typical from the same CI run, which runs the samples at typical only, slow and fast from `signoff sim signoff/slice.toml trim --corner slow,fast --samples 10` on the same commit |
 | Logic flow and the rows of the drawn CTLE | | | | | not built yet, listed in `signoff/pending` |
 
 Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
@@ -67,9 +67,8 @@ drawn by `model/plot_training.py` from the typical training that the lane run ma
 ![Training on the model, typical corner](doc/plots/training_typical.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
-The lane and model runs above were made with `signoff sim` before the slicer DAC's units were lengthened
-for matching (note Slicer DAC unit matching), except the logic bench and the trim rows. The clean-clone CI run
-repeats every row on the final design.
+The three planted faults (replica bypass select, the slicer's common-mode hold capacitor, the logic's group
+direction) were each caught in the same CI run.
 
 `make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
 comparator thresholds raised by 9.7 mV. Its last recorded run was made with the counter that summed both
