@@ -217,10 +217,11 @@ specification and the plan. The plan was fixed where the case held, and no limit
        its mirror gate stays charged. The wake time comes from the bias bench with one slice as load.
      - ``bias`` bench at every corner feeds ``bias.wake_ns`` to the model's idle exit (idle_exit). The
        first slicer DAC took 140 to 184 ns to settle after the wake, because its mirror gates discharged in
-       idle. The redrawn DAC hangs its arrays on diodes fed by fixed currents and settles in 19.1, 23.4 and
-       31.0 ns at typical, slow and fast, and idle_exit is 80 ns at every corner (model runs). The 31.0 ns
-       at fast stays listed against the 30 ns budget (``bias_wake``). The planted fault
-       ``slicer_cm_hold_size`` slows the threshold network's common mode and fails idle_exit.
+       idle. The redrawn DAC hangs its arrays on diodes fed by fixed currents. With its units lengthened for
+       matching, the thresholds at codes ±11 settle in 29.2, 33.5 and 26.2 ns at typical, slow and fast and
+       idle_exit is 90, 80 and 80 ns (model bench of the clean-clone CI run). The misses against the 30 ns
+       budget stay listed (``bias_wake``). The planted fault ``slicer_cm_hold_size`` slows the threshold
+       network's common mode and fails idle_exit.
    * - T8
      - The replica comparators' offset was about 16 mV (1σ) against 10 mV, and the fast corner locked at code
        30, one code from the top.
@@ -249,4 +250,7 @@ specification and the plan. The plan was fixed where the case held, and no limit
        0.23 V needed, so the top level is compressed.
      - medium
      - Repaired before the CTLE is drawn.
-     - Not repaired yet (listed as ``ctle_headroom``).
+     - Not repaired yet (listed as ``ctle_headroom``). A repair with PMOS current sources, L=0.25 inputs and
+       a lighter fixed degeneration held both input devices saturated at typical, slow and fast (22.9 to
+       36.1 mV of margin, ``ctle`` bench), but its operating point at fast did not converge within the
+       bench's time, so it was held back.
