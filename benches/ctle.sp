@@ -106,6 +106,12 @@ xbot6 bottomp6 bottomn6 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=0 pad=0.72
 xbot7 bottomp7 bottomn7 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=1 pad=0.72
 
 
+* Skip gmin stepping and go straight to source stepping. At ff and -20 C the bias node of the
+* PMOS source mirror, the source nodes of the copies held at 0.72 V and the 32 slicers, whose
+* latches sit balanced in evaluation, keep gmin stepping from converging, and it retries for
+* many minutes before ngspice falls back to source stepping.
+.option gminsteps=0
+
 * keep the slicer DAC nodes off a false operating point
 .nodeset v(xlane0.xslice1.cm)=1.17 v(xlane0.xslice1.ap)=1.17 v(xlane0.xslice1.an)=1.17
 .nodeset v(xlane0.xslice2.cm)=1.17 v(xlane0.xslice2.ap)=1.17 v(xlane0.xslice2.an)=1.17
