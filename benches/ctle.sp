@@ -65,12 +65,6 @@ xlane6 outp6 outn6 k4 k3 k2 k1 k0 vdd 0 preset_lane p2=1 p1=1 p0=0
 xlane7 outp7 outn7 k4 k3 k2 k1 k0 vdd 0 preset_lane p2=1 p1=1 p0=1
 
 
-* Skip gmin stepping and go straight to source stepping. At ff and -20 C the bias node of the
-* PMOS source mirror, the source nodes of the copies held at 0.72 V and the 32 slicers, whose
-* latches sit balanced in evaluation, keep gmin stepping from converging, and it retries for
-* many minutes before ngspice falls back to source stepping.
-.option gminsteps=0
-
 * keep the slicer DAC nodes off a false operating point
 .nodeset v(xlane0.xslice1.cm)=1.17 v(xlane0.xslice1.ap)=1.17 v(xlane0.xslice1.an)=1.17
 .nodeset v(xlane0.xslice2.cm)=1.17 v(xlane0.xslice2.ap)=1.17 v(xlane0.xslice2.an)=1.17
