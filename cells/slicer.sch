@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 0 1870 0 0 {name=l302 lab=nbias}
 T {sink reference} 160 1250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MPR W=0.42 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
 T {5 units at 1 uA,} 60 1330 0 0 0.2 0.2 {}
-T {small gate so pb0 leads} 60 1350 0 0 0.2 0.2 {}
+T {small gate so pb0 settles first} 60 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MAS W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {5 uA, one W=1 L=1 unit} 40 1740 0 0 0.2 0.2 {}
 T {of the bias diode's quarter} 40 1760 0 0 0.2 0.2 {}

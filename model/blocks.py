@@ -1039,17 +1039,17 @@ def analyse_demux_timing(folder, text, settings, results):
         require(rising.size >= 1, f"{name} never rises between the loads")
         launch = np.array([clkf[clkf < edge][-1] for edge in rising])
         following = np.array([load_edges[load_edges > edge][0] for edge in rising])
-        lead = np.round((following - launch) / period).astype(int)
-        require(len(set(lead)) == 1, f"{name} rises at varying distances from the load")
-        word_clocks[name] = {"delay": float((rising - launch).max()), "lead": int(lead[0]),
+        advance = np.round((following - launch) / period).astype(int)
+        require(len(set(advance)) == 1, f"{name} rises at varying distances from the load")
+        word_clocks[name] = {"delay": float((rising - launch).max()), "advance": int(advance[0]),
                              "before_load": float((following - rising).mean())}
 
         # The ring steps on clkf falling edges, so the same clock against the last falling edge before it
         # holds at half speed too, where the falling edge comes a whole fast period later.
         launch = np.array([clkf_falling[clkf_falling < edge][-1] for edge in rising])
-        lead = np.round((following - launch + period / 2) / period).astype(int)
-        require(len(set(lead)) == 1, f"{name} rises at varying distances from the load")
-        word_clocks[name].update(fall_delay=float((rising - launch).max()), fall_lead=int(lead[0]))
+        advance = np.round((following - launch + period / 2) / period).astype(int)
+        require(len(set(advance)) == 1, f"{name} rises at varying distances from the load")
+        word_clocks[name].update(fall_delay=float((rising - launch).max()), fall_advance=int(advance[0]))
 
     # selection: selected slicer output to de and do, and how long after its clock it arrives
     selection = []
@@ -1071,7 +1071,7 @@ def analyse_demux_timing(folder, text, settings, results):
            "pipeline": pipelines[0], "clocks": word_clocks, "mux": max(selection)}
     log(f"demux: first load at clkf edge {first_load} after reset, word {out['word_first'] * 1e12:.0f} to "
         f"{out['word_delay'] * 1e12:.0f} ps after clkf, pipeline {pipelines[0]} bits, "
-        + ", ".join(f"{name} {value['delay'] * 1e12:.0f} ps after a clkf edge {value['lead']} cycles before "
+        + ", ".join(f"{name} {value['delay'] * 1e12:.0f} ps after a clkf edge {value['advance']} cycles before "
                     "the load" for name, value in word_clocks.items()))
     return out
 
@@ -1262,22 +1262,22 @@ def assemble(settings, results):
                        "word_last_ps": round(demux["word_delay"] * 1e12, 2),
                        "unstable_ps": round(demux["unstable"] * 1e12, 2),
                        "wclk_rx_delay_ps": round(demux["clocks"]["wclk_rx"]["delay"] * 1e12, 2),
-                       "wclk_rx_lead_cycles": demux["clocks"]["wclk_rx"]["lead"],
+                       "wclk_rx_advance_cycles": demux["clocks"]["wclk_rx"]["advance"],
                        "wclk_rx_before_load_ps": round(demux["clocks"]["wclk_rx"]["before_load"] * 1e12, 2),
                        "wclk_rx_fall_delay_ps": round(demux["clocks"]["wclk_rx"]["fall_delay"] * 1e12, 2),
-                       "wclk_rx_fall_lead_cycles": demux["clocks"]["wclk_rx"]["fall_lead"],
+                       "wclk_rx_fall_advance_cycles": demux["clocks"]["wclk_rx"]["fall_advance"],
                        "pipeline_bits": demux["pipeline"], "reset_first_load": demux["first_load"]}
     if "wclk_q" in demux["clocks"]:
         params["demux"]["wclk_q_delay_ps"] = round(demux["clocks"]["wclk_q"]["delay"] * 1e12, 2)
-        params["demux"]["wclk_q_lead_cycles"] = demux["clocks"]["wclk_q"]["lead"]
+        params["demux"]["wclk_q_advance_cycles"] = demux["clocks"]["wclk_q"]["advance"]
         params["demux"]["wclk_q_before_load_ps"] = round(demux["clocks"]["wclk_q"]["before_load"] * 1e12, 2)
         params["demux"]["wclk_q_fall_delay_ps"] = round(demux["clocks"]["wclk_q"]["fall_delay"] * 1e12, 2)
-        params["demux"]["wclk_q_fall_lead_cycles"] = demux["clocks"]["wclk_q"]["fall_lead"]
+        params["demux"]["wclk_q_fall_advance_cycles"] = demux["clocks"]["wclk_q"]["fall_advance"]
         params["demux"]["wclk_q_source"] = "measured"
     else:
-        lead = demux["clocks"]["wclk_rx"]["lead"] - 2
+        advance = demux["clocks"]["wclk_rx"]["advance"] - 2
         params["demux"]["wclk_q_delay_ps"] = params["demux"]["wclk_rx_delay_ps"]
-        params["demux"]["wclk_q_lead_cycles"] = lead
+        params["demux"]["wclk_q_advance_cycles"] = advance
         params["demux"]["wclk_q_before_load_ps"] = round(
             (demux["clocks"]["wclk_rx"]["before_load"] - 2 * STROBE_PERIOD) * 1e12, 2)
         params["demux"]["wclk_q_source"] = "derived: wclk_rx two strobe cycles later, no wclk_q in the netlist"

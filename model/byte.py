@@ -113,14 +113,14 @@ def load_params(source):
     if pipeline % 2 != 1:
         raise ParamsError(f"demux.pipeline_bits = {pipeline} must be odd, bit 15 comes from the odd chain")
     _integer(params, "demux.reset_first_load", 1, 64)
-    _number(params, "demux.wclk_rx_lead_cycles", 0.0, 8.0)
-    if "wclk_q_lead_cycles" in params["demux"]:
-        _number(params, "demux.wclk_q_lead_cycles", 0.0, 8.0)
+    _number(params, "demux.wclk_rx_advance_cycles", 0.0, 8.0)
+    if "wclk_q_advance_cycles" in params["demux"]:
+        _number(params, "demux.wclk_q_advance_cycles", 0.0, 8.0)
         _number(params, "demux.wclk_q_delay_ps")
     for clock in ["wclk_rx", "wclk_q"]:
         if f"{clock}_fall_delay_ps" in params["demux"]:
             _number(params, f"demux.{clock}_fall_delay_ps")
-            _number(params, f"demux.{clock}_fall_lead_cycles", 0.0, 8.0)
+            _number(params, f"demux.{clock}_fall_advance_cycles", 0.0, 8.0)
     if "slip_delay_edges" in params["demux"]:
         _integer(params, "demux.slip_delay_edges", 0, 7)
 
@@ -281,18 +281,18 @@ class ByteModel:
         demux = params["demux"]
         self.word_delay = demux["word_delay_ps"] * 1e-3
         self.unstable = demux["unstable_ps"] * 1e-3 / 2.0
-        self.wclk_delay = demux["wclk_rx_delay_ps"] * 1e-3 - demux["wclk_rx_lead_cycles"] * 2 * self.ui
-        if "wclk_q_lead_cycles" in demux:
-            self.wclk_q_delay = demux["wclk_q_delay_ps"] * 1e-3 - demux["wclk_q_lead_cycles"] * 2 * self.ui
+        self.wclk_delay = demux["wclk_rx_delay_ps"] * 1e-3 - demux["wclk_rx_advance_cycles"] * 2 * self.ui
+        if "wclk_q_advance_cycles" in demux:
+            self.wclk_q_delay = demux["wclk_q_delay_ps"] * 1e-3 - demux["wclk_q_advance_cycles"] * 2 * self.ui
         else:
             self.wclk_q_delay = self.wclk_delay + 4 * self.ui
         # the word clocks against the clkf falling edge that launches them hold at both rates
         if "wclk_rx_fall_delay_ps" in demux:
             self.wclk_delay = (demux["wclk_rx_fall_delay_ps"] * 1e-3
-                               - (demux["wclk_rx_fall_lead_cycles"] - 0.5) * 2 * self.ui)
+                               - (demux["wclk_rx_fall_advance_cycles"] - 0.5) * 2 * self.ui)
         if "wclk_q_fall_delay_ps" in demux:
             self.wclk_q_delay = (demux["wclk_q_fall_delay_ps"] * 1e-3
-                                 - (demux["wclk_q_fall_lead_cycles"] - 0.5) * 2 * self.ui)
+                                 - (demux["wclk_q_fall_advance_cycles"] - 0.5) * 2 * self.ui)
         self.load_lag = (int(demux["pipeline_bits"]) - 1) // 2
         self.first_load = int(demux["reset_first_load"])
         self.slip_edges = int(demux.get("slip_delay_edges", 2))

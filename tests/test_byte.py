@@ -47,7 +47,7 @@ def parameters(tail_mv=0.0):
         "bias": {"wake_ns": 25.0},
         "clk_buf": {"enable_ns": 3.0},
         "dfe_sel": {"delay_ps": 180.0},
-        "demux": {"word_delay_ps": 450.0, "unstable_ps": 100.0, "wclk_rx_delay_ps": 250.0, "wclk_rx_lead_cycles": 3.5,
+        "demux": {"word_delay_ps": 450.0, "unstable_ps": 100.0, "wclk_rx_delay_ps": 250.0, "wclk_rx_advance_cycles": 3.5,
                   "pipeline_bits": 1, "reset_first_load": 2},
     }
 
@@ -466,7 +466,7 @@ def test_slicer_sampling_offset_moves_the_instant_not_the_loads():
 
 def test_measured_wclk_q_timing():
     params = parameters()
-    params["demux"]["wclk_q_lead_cycles"] = 1
+    params["demux"]["wclk_q_advance_cycles"] = 1
     params["demux"]["wclk_q_delay_ps"] = 56.0
     word = lane_words(ByteModel(params), 2)[1]
     assert word.wclk_q_ns == pytest.approx(16.8 - 1.25 + 0.056 - 12.5)
@@ -479,9 +479,9 @@ def test_half_mode_takes_its_own_strobe_delays():
     assert abs(ByteModel(params, half=True).eye({"preset": 0, "dly": 0})) < 1e-6
 
 
-def test_missing_wclk_lead_fails():
+def test_missing_wclk_advance_fails():
     params = parameters()
-    del params["demux"]["wclk_rx_lead_cycles"]
+    del params["demux"]["wclk_rx_advance_cycles"]
     with pytest.raises(ParamsError):
         load_params(params)
 
@@ -501,8 +501,8 @@ def test_word_clocks_launched_by_a_clkf_fall_keep_their_delay_after_it_at_half_s
     # wclk_rx 250 ps after the rising edge 3.5 cycles before the load is 1125 - 625 ps after the falling edge of
     # the rising edge 4 cycles before it; at half speed that falling edge lies 1.25 ns after its rising edge
     params = parameters()
-    params["demux"].update(wclk_rx_lead_cycles=4, wclk_rx_delay_ps=1125.0, wclk_rx_fall_delay_ps=500.0,
-                           wclk_rx_fall_lead_cycles=4)
+    params["demux"].update(wclk_rx_advance_cycles=4, wclk_rx_delay_ps=1125.0, wclk_rx_fall_delay_ps=500.0,
+                           wclk_rx_fall_advance_cycles=4)
     full = ByteModel(params).wclk_delay
     assert full == pytest.approx(1.125 - 5.0)
     half = ByteModel(params, half=True)

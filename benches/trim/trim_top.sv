@@ -52,7 +52,7 @@ module trim_top #(
     logic [31:0] dac;
     logic [31:0] low;
     logic [31:0] high;
-    logic [1:0]  lead;
+    logic [1:0]  opening;
     int          probes;
     int          windows;
     real         changed;
@@ -269,14 +269,14 @@ module trim_top #(
         while (|busy) begin
             // first counted bit of each phase by the sign of its code
             errors = '0;
-            lead   = {!code[23], !code[7]};
-            data   = !lead[0];
+            opening = {!code[23], !code[7]};
+            data = !opening[0];
             #(changed + FIRST_NS - 1.25 - $realtime);
-            run_window({!lead[0], lead[0], !lead[0]}, {!lead[1], lead[1], !lead[1]});
+            run_window({!opening[0], opening[0], !opening[0]}, {!opening[1], opening[1], !opening[1]});
             if ((errors | ~busy) != 4'b1111) begin
-                data = lead[0];
+                data = opening[0];
                 #(changed + LAST_NS - 3.125 - $realtime);
-                run_window({!lead[0], lead[0], lead[0]}, {!lead[1], lead[1], lead[1]});
+                run_window({!opening[0], opening[0], opening[0]}, {!opening[1], opening[1], opening[1]});
             end
             $display("trim: probe %0d codes %0d %0d %0d %0d errors %b", probes + 1,
                      $signed(code[7:0]), $signed(code[15:8]), $signed(code[23:16]), $signed(code[31:24]), errors);

@@ -71,10 +71,10 @@ Times are in the unit that the key names, voltages at the slicer input are diffe
 | `dfe_sel.mux_ps` | ps | `demux_timing.sp` | selected slicer output to de or do |
 | `demux.word_delay_ps`, `demux.unstable_ps` | ps | `demux_timing.sp` | middle and width of the window after the loading clkf edge in which the 16 word bits change |
 | `demux.word_first_ps`, `demux.word_last_ps` | ps | `demux_timing.sp` | first and last word bit change after the loading clkf edge |
-| `demux.wclk_rx_delay_ps`, `demux.wclk_rx_lead_cycles` | ps, cycles | `demux_timing.sp` | wclk_rx rises this long after the last clkf rising edge before it, which comes this many strobe cycles before the loading edge |
+| `demux.wclk_rx_delay_ps`, `demux.wclk_rx_advance_cycles` | ps, cycles | `demux_timing.sp` | wclk_rx rises this long after the last clkf rising edge before it, which comes this many strobe cycles before the loading edge |
 | `demux.wclk_rx_before_load_ps` | ps | `demux_timing.sp` | wclk_rx rising to the loading clkf edge, the same instant in one figure |
-| `demux.wclk_q_delay_ps`, `demux.wclk_q_lead_cycles`, `demux.wclk_q_before_load_ps`, `demux.wclk_q_source` | ps, cycles | `demux_timing.sp` | the same for wclk_q, and whether the netlist had it |
-| `demux.wclk_rx_fall_delay_ps`, `demux.wclk_rx_fall_lead_cycles`, `demux.wclk_q_fall_delay_ps`, `demux.wclk_q_fall_lead_cycles` | ps, cycles | `demux_timing.sp` | each word clock rises this long after the last clkf falling edge before it, the one that follows the clkf rising edge this many strobe cycles before the load |
+| `demux.wclk_q_delay_ps`, `demux.wclk_q_advance_cycles`, `demux.wclk_q_before_load_ps`, `demux.wclk_q_source` | ps, cycles | `demux_timing.sp` | the same for wclk_q, and whether the netlist had it |
+| `demux.wclk_rx_fall_delay_ps`, `demux.wclk_rx_fall_advance_cycles`, `demux.wclk_q_fall_delay_ps`, `demux.wclk_q_fall_advance_cycles` | ps, cycles | `demux_timing.sp` | each word clock rises this long after the last clkf falling edge before it, the one that follows the clkf rising edge this many strobe cycles before the load |
 | `demux.pipeline_bits` | bits | `demux_timing.sp` | bit 15 of a word is the bit decided this many bits before the even bit that the loading edge samples |
 | `demux.reset_first_load` | edge | `demux_timing.sp` | clkf rising edge after the release of rst_n that loads the first word, counting from 1 |
 | `slicer.trip_resolution_mv` | mV | `slicer_threshold.sp` | resolution of the trip point search |
@@ -153,10 +153,10 @@ the demux from a reset released in a low phase of clkf. The slicer outputs are a
 the slicer's clock to output after each clock edge. The script finds each word in the sent stream, which gives
 the pipeline, and times each word bit, wclk_rx and wclk_q against the clkf edges. The word clocks are given
 against the last clkf rising edge before them, whatever edge launches them inside the demux, so at a fast corner
-the delay can come close to a strobe period and the lead grows by one. Use the lead and the delay together, or
+the delay can come close to a strobe period and the advance grows by one. Use the advance and the delay together, or
 the time before the load. The deck runs at full speed only. The demux's ring steps on clkf falling edges, so the
 word clocks are also given against the last falling edge before them. That delay is 574 to 868 ps with the same
-lead at every corner, and it holds at half speed, where the falling edge comes 1.25 ns after the rising one
+advance at every corner, and it holds at half speed, where the falling edge comes 1.25 ns after the rising one
 instead of 0.625 ns. The model takes the word clocks from these keys.
 
 ## Run time
@@ -245,7 +245,7 @@ clkf rising edge M holds the bits that the clock edges sampled from 2M − 15 �
 The ring steps on clkf falling edges, and `reset_first_load` counts clkf rising edges after a release in a low
 phase of clkf. DQ 0 therefore loads first on the rising edge that follows `reset_first_load − 1` falling edges
 after its release, whatever the phase of the release. The other seven DQs start at a divider phase drawn from
-the seed. `wclk_rx` and `wclk_q` rise at their delays after the clkf edges that lie their lead cycles before the
+the seed. `wclk_rx` and `wclk_q` rise at their delays after the clkf edges that lie their advance cycles before the
 load, and the outputs change `word_delay_ps` after the load edge. A rising slip drops the divider clock two clkf
 edges later (`demux.slip_delay_edges`), so every later load is one strobe cycle, two bits, later.
 

@@ -1,4 +1,4 @@
-# Sampling lead of the comparators
+# Sampling advance of the comparators
 
 ## Symptom
 
@@ -6,7 +6,7 @@ In the first timing chain both comparator clocks were taken from the chain that 
 
 ## Cause
 
-The replica node still rises at about 0.1 mV/ps at the end of its half period, so each picosecond of lead lowers the sampled peak by 0.1 mV and the lock by about 0.027% of RC. A 230 ps lead with a comparator aperture near 30 ps costs about 5%.
+The replica node still rises at about 0.1 mV/ps at the end of its half period, so each picosecond of advance lowers the sampled peak by 0.1 mV and the lock by about 0.027% of RC. A 230 ps advance with a comparator aperture near 30 ps costs about 5%.
 
 ## Fix
 
