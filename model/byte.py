@@ -176,13 +176,13 @@ def word_pattern(count):
 
 # Slicer input
 
-def run_starts(bits):
+def run_starts(bits, first=0, last_one=-1):
     """Index of the first bit of the run of zeros that each bit lies in, after a one; -1 for a one, and for a zero
-    with no one before it."""
+    with no one before it. The bits are numbered from first, and last_one is the latest one before them."""
     bits = np.asarray(bits)
-    index = np.arange(bits.size)
-    last_one = np.maximum.accumulate(np.where(bits == 1, index, -1))
-    return np.where((bits == 0) & (last_one >= 0), last_one + 1, -1)
+    index = np.arange(first, first + bits.size)
+    last = np.maximum(np.maximum.accumulate(np.where(bits == 1, index, -1)), last_one)
+    return np.where((bits == 0) & (last >= 0), last + 1, -1)
 
 
 def superpose(table_time_ns, table_mv, bits, instants_ns, ui_ns):
@@ -398,10 +398,10 @@ class ByteModel:
         sent = self.sent_bits(upto)
         done = self._starts.size
         if done <= upto:
-            index = np.arange(done, sent.size)
-            last = np.maximum(np.maximum.accumulate(np.where(sent[done:] == 1, index, -1)), self._last_one)
-            self._starts = np.concatenate([self._starts, np.where((sent[done:] == 0) & (last >= 0), last + 1, -1)])
-            self._last_one = int(last[-1])
+            self._starts = np.concatenate([self._starts, run_starts(sent[done:], done, self._last_one)])
+            ones = np.flatnonzero(sent[done:] == 1)
+            if ones.size:
+                self._last_one = done + int(ones[-1])
         return self._starts[:upto + 1]
 
     def sampled_bit(self, preset, instants):

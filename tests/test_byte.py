@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import link  # noqa: E402
 import longrun  # noqa: E402
-from byte import DQS, ByteModel, ParamsError, load_params  # noqa: E402
+from byte import DQS, ByteModel, ParamsError, load_params, run_starts  # noqa: E402
 
 STEP_PS = 5.0
 LEVEL_MV = -200.0
@@ -517,3 +517,19 @@ def test_first_load_edge_matches_the_words():
     params = parameters()
     params["strobe"]["dly_ps"] = [1250.0 * code / 127 for code in range(128)]
     assert link.first_load_edge(params, False, 127) == 9
+
+
+def test_run_starts_known_runs_and_chunks():
+    bits = np.array([0, 0, 1, 0, 0, 1, 1, 0])
+    expected = [-1, -1, -1, 3, 3, -1, -1, 7]
+    assert list(run_starts(bits)) == expected
+    # a run that crosses a chunk border starts after the one in the earlier chunk
+    assert list(run_starts(bits[4:], 4, 2)) == expected[4:]
+    assert list(run_starts(bits[3:], 3, -1))[:2] == [-1, -1]
+
+
+def test_sent_run_starts_grows_like_the_whole_stream():
+    byte = ByteModel(parameters())
+    for upto in range(0, 300, 5):
+        grown = byte.sent_run_starts(upto)
+    assert list(grown) == list(run_starts(byte.sent_bits(upto)))
