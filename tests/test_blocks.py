@@ -392,8 +392,7 @@ def test_netlist_ports_join_continuations(tmp_path):
 
 
 def test_corner_header_names_the_corner_files(tmp_path):
-    if not (blocks.ROOT / "build" / "cells").is_dir():
-        pytest.skip("the leaf netlists are built by make cells")
+    assert (blocks.ROOT / "build" / "cells").is_dir(), "the leaf netlists are missing; run make cells first"
     settings = blocks.write_corner_files("slow", tmp_path)
     header = Path(settings["header"]).read_text()
     assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
