@@ -57,8 +57,9 @@ and ngspice devices are silent in a transient. Error rates from the model are es
 noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at every corner, and its figures
 are the ones that gate.
 
-The eyes below are folded from the slicer input of the typical and slow lane runs (schematic, every edge
-after the last slip) by `model/plot_eye.py`, which aligns the folded bits on their own. The training trace is
+The eyes below are folded from the slicer input of the typical and slow lane runs made before the slicer DAC
+and the replica banks changed, when the eyes measured 487.8 and 445.1 mV (schematic, every edge after the
+last slip) by `model/plot_eye.py`, which aligns the folded bits on their own. The training trace is
 drawn by `model/plot_training.py` from the typical training that the lane run made. The loss plot is drawn by
 `channel/plot_loss.py` from an ac run of the channel model with pad and DRAM pin.
 
