@@ -64,6 +64,53 @@ xlane5 outp5 outn5 k4 k3 k2 k1 k0 vdd 0 preset_lane p2=1 p1=0 p0=1
 xlane6 outp6 outn6 k4 k3 k2 k1 k0 vdd 0 preset_lane p2=1 p1=1 p0=0
 xlane7 outp7 outn7 k4 k3 k2 k1 k0 vdd 0 preset_lane p2=1 p1=1 p0=1
 
+* The same CTLE with its pad held at one level, for the saturation margin in the first operating
+* point. These copies leave the slicers out. The slicers' input networks draw little DC current from
+* outp and outn, and without them the margin comes out a few millivolts lower.
+.subckt held_lane outp outn k4 k3 k2 k1 k0 vdd vss p2=0 p1=0 p0=0 pad=0
+vline line vss {pad}
+rline line dq 24
+vvref vref_src vss {0.7 * vddq}
+rvref vref_src vref 1k
+cvref vref vss 10p
+ibias vdd nbias 20u
+rbias vdd nbias 1meg
+cbias vdd nbias 1p
+xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vp2 preset2 vss {p2 * vdd}
+vp1 preset1 vss {p1 * vdd}
+vp0 preset0 vss {p0 * vdd}
+vhalf half vss 0
+ven en vss {vdd}
+xctle dq vref outp outn preset2 preset1 preset0 half k4 k3 k2 k1 k0 nbias en vdd vss ctle
+.ends
+
+* own supply, so that the power figure stays that of the eight lanes above
+vddh vddh 0 {vdd}
+xtop0 topp0 topn0 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=0 p0=0 pad={vddq}
+xtop1 topp1 topn1 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=0 p0=1 pad={vddq}
+xtop2 topp2 topn2 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=1 p0=0 pad={vddq}
+xtop3 topp3 topn3 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=1 p0=1 pad={vddq}
+xtop4 topp4 topn4 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=0 p0=0 pad={vddq}
+xtop5 topp5 topn5 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=0 p0=1 pad={vddq}
+xtop6 topp6 topn6 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=0 pad={vddq}
+xtop7 topp7 topn7 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=1 pad={vddq}
+xbot0 bottomp0 bottomn0 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=0 p0=0 pad=0.72
+xbot1 bottomp1 bottomn1 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=0 p0=1 pad=0.72
+xbot2 bottomp2 bottomn2 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=1 p0=0 pad=0.72
+xbot3 bottomp3 bottomn3 k4 k3 k2 k1 k0 vddh 0 held_lane p2=0 p1=1 p0=1 pad=0.72
+xbot4 bottomp4 bottomn4 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=0 p0=0 pad=0.72
+xbot5 bottomp5 bottomn5 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=0 p0=1 pad=0.72
+xbot6 bottomp6 bottomn6 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=0 pad=0.72
+xbot7 bottomp7 bottomn7 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=1 pad=0.72
+
+
+* Skip gmin stepping and go straight to source stepping. At ff and -20 C the bias node of the
+* PMOS source mirror, the source nodes of the copies held at 0.72 V and the 32 slicers, whose
+* latches sit balanced in evaluation, keep gmin stepping from converging, and it retries for
+* many minutes before ngspice falls back to source stepping.
+.option gminsteps=0
 
 * keep the slicer DAC nodes off a false operating point
 .nodeset v(xlane0.xslice1.cm)=1.17 v(xlane0.xslice1.ap)=1.17 v(xlane0.xslice1.an)=1.17
@@ -113,6 +160,55 @@ if cm < 0.5 or cm > 1.8 or power < 0.1 or power > 20
 end
 echo "out_cm_v = $&cm"
 echo "power_mw = $&power"
+
+* least saturation margin of both input devices, every pad at VDDQ, then at 0.72 V
+let top = vector(16)
+let top[0] = v(topn0) - v(xtop0.xctle.sp) - @m.xtop0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[1] = v(topp0) - v(xtop0.xctle.sn) - @m.xtop0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[2] = v(topn1) - v(xtop1.xctle.sp) - @m.xtop1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[3] = v(topp1) - v(xtop1.xctle.sn) - @m.xtop1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[4] = v(topn2) - v(xtop2.xctle.sp) - @m.xtop2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[5] = v(topp2) - v(xtop2.xctle.sn) - @m.xtop2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[6] = v(topn3) - v(xtop3.xctle.sp) - @m.xtop3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[7] = v(topp3) - v(xtop3.xctle.sn) - @m.xtop3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[8] = v(topn4) - v(xtop4.xctle.sp) - @m.xtop4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[9] = v(topp4) - v(xtop4.xctle.sn) - @m.xtop4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[10] = v(topn5) - v(xtop5.xctle.sp) - @m.xtop5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[11] = v(topp5) - v(xtop5.xctle.sn) - @m.xtop5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[12] = v(topn6) - v(xtop6.xctle.sp) - @m.xtop6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[13] = v(topp6) - v(xtop6.xctle.sn) - @m.xtop6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[14] = v(topn7) - v(xtop7.xctle.sp) - @m.xtop7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[15] = v(topp7) - v(xtop7.xctle.sn) - @m.xtop7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom = vector(16)
+let bottom[0] = v(bottomn0) - v(xbot0.xctle.sp) - @m.xbot0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[1] = v(bottomp0) - v(xbot0.xctle.sn) - @m.xbot0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[2] = v(bottomn1) - v(xbot1.xctle.sp) - @m.xbot1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[3] = v(bottomp1) - v(xbot1.xctle.sn) - @m.xbot1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[4] = v(bottomn2) - v(xbot2.xctle.sp) - @m.xbot2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[5] = v(bottomp2) - v(xbot2.xctle.sn) - @m.xbot2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[6] = v(bottomn3) - v(xbot3.xctle.sp) - @m.xbot3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[7] = v(bottomp3) - v(xbot3.xctle.sn) - @m.xbot3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[8] = v(bottomn4) - v(xbot4.xctle.sp) - @m.xbot4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[9] = v(bottomp4) - v(xbot4.xctle.sn) - @m.xbot4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[10] = v(bottomn5) - v(xbot5.xctle.sp) - @m.xbot5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[11] = v(bottomp5) - v(xbot5.xctle.sn) - @m.xbot5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[12] = v(bottomn6) - v(xbot6.xctle.sp) - @m.xbot6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[13] = v(bottomp6) - v(xbot6.xctle.sn) - @m.xbot6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[14] = v(bottomn7) - v(xbot7.xctle.sp) - @m.xbot7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[15] = v(bottomp7) - v(xbot7.xctle.sn) - @m.xbot7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_top_mv = vecmin(top) * 1000
+let sat_bottom_mv = vecmin(bottom) * 1000
+if sat_top_mv < -1800 or sat_top_mv > 1800 or sat_bottom_mv < -1800 or sat_bottom_mv > 1800
+  echo "saturation margins out of range"
+  quit 1
+end
+let sat_mv = sat_top_mv
+if sat_bottom_mv < sat_top_mv
+  let sat_mv = sat_bottom_mv
+end
+echo "sat_margin_mv = $&sat_mv"
+echo "sat_margin_top_mv = $&sat_top_mv"
+echo "sat_margin_bottom_mv = $&sat_bottom_mv"
 
 ac dec 40 1e6 2e9
 let boost = vector(8)
@@ -198,5 +294,6 @@ echo "boost_min_db = $&bmin"
 echo "boost_max_db = $&bmax"
 echo "dc_gain_min = $&gmin"
 echo "dc_gain_max = $&gmax"
+
 .endc
 .end

@@ -23,113 +23,144 @@ C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=en}
 C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vss}
 T {loads} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 140 0 0 {name=R1p0 L=2.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 140 0 0 {name=R1p0 L=3.57 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 110 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l2 lab=outp}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l3 lab=vss}
-T {load 860 ohm, two in parallel} 40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 303 140 0 0 {name=R1p1 L=2.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {load 1.1k, two in parallel} 40 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 303 140 0 0 {name=R1p1 L=3.57 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 303 110 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 303 170 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 283 140 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 463 140 0 0 {name=R2p L=7.38 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 463 140 0 0 {name=R2p L=3.98 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 463 110 0 0 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 463 170 0 0 {name=l8 lab=cmp}
 C {devices/lab_pin.sym} 443 140 0 0 {name=l9 lab=vss}
-T {4k to vss, halves the common-mode spread over corners} 503 120 0 0 0.2 0.2 {}
+T {2.4k to vss, with R1 sets the common mode near 0.69 VDD} 503 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 934 140 0 0 {name=M2p W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 954 110 0 0 {name=l10 lab=cmp}
 C {devices/lab_pin.sym} 954 170 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 914 140 0 0 {name=l12 lab=en}
 C {devices/lab_pin.sym} 954 140 0 0 {name=l13 lab=vss}
 T {cuts the divider current in idle} 994 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1278 140 0 0 {name=R1n0 L=2.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1278 140 0 0 {name=R1n0 L=3.57 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1278 110 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1278 170 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 1258 140 0 0 {name=l16 lab=vss}
-T {load 860 ohm, two in parallel} 1318 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1581 140 0 0 {name=R1n1 L=2.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {load 1.1k, two in parallel} 1318 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1581 140 0 0 {name=R1n1 L=3.57 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1581 110 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1581 170 0 0 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 1561 140 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1741 140 0 0 {name=R2n L=7.38 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1741 140 0 0 {name=R2n L=3.98 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1741 110 0 0 {name=l20 lab=outn}
 C {devices/lab_pin.sym} 1741 170 0 0 {name=l21 lab=cmn}
 C {devices/lab_pin.sym} 1721 140 0 0 {name=l22 lab=vss}
-T {4k to vss, halves the common-mode spread over corners} 1781 120 0 0 0.2 0.2 {}
+T {2.4k to vss, with R1 sets the common mode near 0.69 VDD} 1781 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M2n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l23 lab=cmn}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l25 lab=en}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l26 lab=vss}
 T {cuts the divider current in idle} 60 320 0 0 0.2 0.2 {}
+T {PMOS current sources} 2800 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 140 0 0 {name=MPp W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 110 0 0 {name=l277 lab=vdd}
+C {devices/lab_pin.sym} 2820 170 0 0 {name=l278 lab=outp}
+C {devices/lab_pin.sym} 2780 140 0 0 {name=l279 lab=pb}
+C {devices/lab_pin.sym} 2820 140 0 0 {name=l280 lab=vdd}
+T {18 x 20 uA, most of the tail current} 2860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 140 0 0 {name=MPn W=54 L=0.25 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 110 0 0 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 3420 170 0 0 {name=l282 lab=outn}
+C {devices/lab_pin.sym} 3380 140 0 0 {name=l283 lab=pb}
+C {devices/lab_pin.sym} 3420 140 0 0 {name=l284 lab=vdd}
+T {matched to MPp} 3460 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MPB W=6 L=0.25 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 370 0 0 {name=l285 lab=vdd}
+C {devices/lab_pin.sym} 2820 430 0 0 {name=l286 lab=pb}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l287 lab=pb}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=l288 lab=vdd}
+T {diode, two units of the source} 2860 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MNB W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 370 0 0 {name=l289 lab=pb}
+C {devices/lab_pin.sym} 3220 430 0 0 {name=l290 lab=nbb}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l291 lab=nbias}
+C {devices/lab_pin.sym} 3220 400 0 0 {name=l292 lab=vss}
+T {two fingers of the tail unit, 40 uA} 3260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 400 0 0 {name=MEB W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 370 0 0 {name=l293 lab=nbb}
+C {devices/lab_pin.sym} 3820 430 0 0 {name=l294 lab=vss}
+C {devices/lab_pin.sym} 3780 400 0 0 {name=l295 lab=en}
+C {devices/lab_pin.sym} 3820 400 0 0 {name=l296 lab=vss}
+T {idle switch at the current density of MEp, lets pb rise and the sources close} 3860 360 0 0 0.2 0.2 {}
 T {input pair} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=M1p W=40 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=M1p W=10 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l27 lab=outn}
 C {devices/lab_pin.sym} 20 790 0 0 {name=l28 lab=sp}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l29 lab=dq}
 C {devices/lab_pin.sym} 20 760 0 0 {name=l30 lab=vss}
-T {0.42 mA, gm 6 to 9 mS, 0.15 V overdrive} 60 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 393 760 0 0 {name=M1n W=40 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {0.42 mA, narrow and L=0.25 so that its gate-source voltage keeps it saturated with dq at VDDQ} 60 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 393 760 0 0 {name=M1n W=10 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 413 730 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 413 790 0 0 {name=l32 lab=sn}
 C {devices/lab_pin.sym} 373 760 0 0 {name=l33 lab=vref}
 C {devices/lab_pin.sym} 413 760 0 0 {name=l34 lab=vss}
 T {matched to M1p} 453 720 0 0 0.2 0.2 {}
 T {fixed degeneration, not bypassed} 0 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1160 0 0 {name=RFp0 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1160 0 0 {name=RFp0 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l35 lab=sp}
 C {devices/lab_pin.sym} 0 1190 0 0 {name=l36 lab=tp}
 C {devices/lab_pin.sym} -20 1160 0 0 {name=l37 lab=vss}
-T {400 ohm fixed degeneration, keeps it off the tail headroom} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 506 1160 0 0 {name=RFp1 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {250 ohm fixed degeneration, the input device 1/gm adds the rest} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 506 1160 0 0 {name=RFp1 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 506 1130 0 0 {name=l38 lab=sp}
 C {devices/lab_pin.sym} 506 1190 0 0 {name=l39 lab=tp}
 C {devices/lab_pin.sym} 486 1160 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 666 1160 0 0 {name=RFp2 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 666 1160 0 0 {name=RFp2 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 666 1130 0 0 {name=l41 lab=sp}
 C {devices/lab_pin.sym} 666 1190 0 0 {name=l42 lab=tp}
 C {devices/lab_pin.sym} 646 1160 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 826 1160 0 0 {name=RFp3 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 826 1160 0 0 {name=RFp3 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 826 1130 0 0 {name=l44 lab=sp}
 C {devices/lab_pin.sym} 826 1190 0 0 {name=l45 lab=tp}
 C {devices/lab_pin.sym} 806 1160 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 986 1160 0 0 {name=RFn0 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 986 1160 0 0 {name=RFn0 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 986 1130 0 0 {name=l47 lab=sn}
 C {devices/lab_pin.sym} 986 1190 0 0 {name=l48 lab=tn}
 C {devices/lab_pin.sym} 966 1160 0 0 {name=l49 lab=vss}
-T {400 ohm fixed degeneration, keeps it off the tail headroom} 1026 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1492 1160 0 0 {name=RFn1 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {250 ohm fixed degeneration, the input device 1/gm adds the rest} 1026 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1492 1160 0 0 {name=RFn1 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1492 1130 0 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 1492 1190 0 0 {name=l51 lab=tn}
 C {devices/lab_pin.sym} 1472 1160 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1652 1160 0 0 {name=RFn2 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1652 1160 0 0 {name=RFn2 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1652 1130 0 0 {name=l53 lab=sn}
 C {devices/lab_pin.sym} 1652 1190 0 0 {name=l54 lab=tn}
 C {devices/lab_pin.sym} 1632 1160 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1812 1160 0 0 {name=RFn3 L=2.28 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1812 1160 0 0 {name=RFn3 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1812 1130 0 0 {name=l56 lab=sn}
 C {devices/lab_pin.sym} 1812 1190 0 0 {name=l57 lab=tn}
 C {devices/lab_pin.sym} 1792 1160 0 0 {name=l58 lab=vss}
 T {tails and idle switches} 0 1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MEp W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MEp W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l59 lab=sp}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l60 lab=dtp}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l61 lab=en}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l62 lab=vss}
-T {idle switch, 30 mV drop at slow} 60 1520 0 0 0.2 0.2 {}
+T {idle switch, wide, since the tail has only 50 mV to spare at slow} 60 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 337 1560 0 0 {name=MTp W=84 L=1 nf=21 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 357 1530 0 0 {name=l63 lab=dtp}
 C {devices/lab_pin.sym} 357 1590 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 317 1560 0 0 {name=l65 lab=nbias}
 C {devices/lab_pin.sym} 357 1560 0 0 {name=l66 lab=vss}
 T {tail, 21 fingers of the W=4 L=1 unit, 21 x 20 uA} 397 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 793 1560 0 0 {name=MEn W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 793 1560 0 0 {name=MEn W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 813 1530 0 0 {name=l67 lab=sn}
 C {devices/lab_pin.sym} 813 1590 0 0 {name=l68 lab=dtn}
 C {devices/lab_pin.sym} 773 1560 0 0 {name=l69 lab=en}
 C {devices/lab_pin.sym} 813 1560 0 0 {name=l70 lab=vss}
-T {idle switch, 30 mV drop at slow} 853 1520 0 0 0.2 0.2 {}
+T {idle switch, wide, since the tail has only 50 mV to spare at slow} 853 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 1560 0 0 {name=MTn W=84 L=1 nf=21 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 1530 0 0 {name=l71 lab=dtn}
 C {devices/lab_pin.sym} 1150 1590 0 0 {name=l72 lab=vss}

@@ -43,7 +43,7 @@ For the two crossings of passives against transistors, the supply and temperatur
 | channel, pad_esd | 1.71 V, 105 °C | 1.71 V, 105 °C | The clamp junctions grow with temperature and with less reverse bias. Pad 205.1 fF against 198.5 fF (ss), 201.4 fF against 195.7 fF (ff). |
 | term | 1.89 V, −20 °C | 1.71 V, 105 °C | The lowest resistance comes with the strongest switch and the poly's positive temperature coefficient, the highest with the opposite. 51.5 Ω against 57.8 Ω (ss), 72.5 Ω against 64.8 Ω (ff). |
 | wdrv | 1.89 V, −20 °C | 1.71 V, 105 °C | As for term. 32.3 Ω against 36.7 Ω (ss), 46.5 Ω against 40.0 Ω (ff). |
-| ctle, ctle_saturation | 1.71 V, 105 °C | 1.71 V, 105 °C | Low thresholds and a low supply leave the least drain headroom. Saturation margin −23.1 mV against +16.9 mV (ss), −138.4 mV against −90.8 mV (ff). Lowest preset's boost 0.97 dB against 0.52 dB (ss). The DC gain is a shade lower in the other case (0.403 against 0.405 at ss, 0.414 against 0.412 at ff), both above 0.4. |
+| ctle, ctle_saturation | 1.71 V, 105 °C | 1.71 V, 105 °C | Low thresholds and a low supply leave the least drain headroom. Before the headroom change the saturation margin was −23.1 mV against +16.9 mV (ss) and −138.4 mV against −90.8 mV (ff), the lowest preset's boost 0.97 dB against 0.52 dB (ss), and the DC gain a shade lower in the other case (0.403 against 0.405 at ss, 0.414 against 0.412 at ff). On the changed CTLE the margin is +91.9 mV against +90.4 mV (ss) and −28.5 mV against −16.3 mV (ff), so the chosen case stays the worse one. |
 | slicer | 1.71 V, −20 °C | 1.71 V, 105 °C | At 1.71 V the ss latch is slower cold (326.1 ps at `slow_cold` against 283.6 ps at the locked slow corner in the slicer design note, Results), and the DAC step is smallest with low passives and cold and largest with high passives and hot. |
 | dfe_sel, demux | 1.71 V, −20 °C | 1.89 V, −20 °C | At 1.71 V the ss gates are slower cold (mux and latch 184 ps at `slow_cold` against 176 ps at the locked slow corner in the note dfe_sel mux and latch too slow, Fix). Neither cell has resistors or MIM, so the passives do not move them. The ff case is the fastest, for hold races. |
 | strobe_rx, strobe_dly, clk_buf | 1.71 V, −20 °C | 1.89 V, −20 °C | The delay range is shortest where the gates are fastest (872 ps against 998 ps at `fast_hot_low`). The ss case follows the slicer and dfe_sel. For the delay step alone the hot case is slightly worse (about 9 ps at the locked slow corner in the note strobe_dly range too large and lost pulses at code 127, Fix, against 8.69 ps at −20 °C), and both are under half of the 20 ps budget, so it was not run hot. |
@@ -79,7 +79,7 @@ The rows with a specification name take their limits from the locked limits file
 | replica_calibration | `tune.calibration_fail` | 0 | replica function |
 | bias_wake | `bias.wake_ns` | ≤ 30 ns | bias budget |
 
-The CTLE's input pair has no bench of its own in the project, so `benches/crossed/ctle_saturation.sp` sweeps the pad from 0.72 V to VDDQ at each preset (and at presets 0 and 7 in half mode) and prints the least drain-source voltage above the saturation voltage of both input devices. The strobe rows read `benches/crossed/strobe.sp`, a copy of the strobe path testbench whose gating check starts after the enable flops have been clocked (see Failures). The demux_wclk_q row was added after the demux runs at `slow_cold`, `fast_hot_low` and `slow_fets_fast_passives_cold`, so there its figure is read from the same run logs and was not judged by the command.
+The CTLE bench prints the input pair's saturation margin only with the pads at the two ends of the swing (`ctle.sat_margin_mv`, a row of `signoff/slice.toml` and no row here), so `benches/crossed/ctle_saturation.sp` sweeps the pad from 0.72 V to VDDQ at each preset (and at presets 0 and 7 in half mode) and prints the least drain-source voltage above the saturation voltage of both input devices. The strobe rows read `benches/crossed/strobe.sp`, a copy of the strobe path testbench whose gating check starts after the enable flops have been clocked (see Failures). The demux_wclk_q row was added after the demux runs at `slow_cold`, `fast_hot_low` and `slow_fets_fast_passives_cold`, so there its figure is read from the same run logs and was not judged by the command.
 
 ## Results
 
@@ -97,18 +97,18 @@ Run times are wall-clock seconds on a shared eight-core machine, one ngspice pro
 | channel | `slow_fets_fast_passives_cold_high` | loss 5.046 dB | met (extra case) | 5 |
 | channel | `fast_fets_slow_passives_cold` | loss 5.045 dB | met (extra case) | 5 |
 | channel | `fast_fets_slow_passives_hot_low` | loss 5.046 dB | met | 4 |
-| ctle | `fast_hot_low` | boost low 0.693 dB; boost high 6.978 dB; gain low 0.396; gain high 0.777 | missed: gain low | 57 |
-| ctle | `slow_cold` | boost low 0.477 dB; boost high 7.426 dB; gain low 0.425; gain high 0.908 | met | 70 |
-| ctle | `slow_fets_fast_passives_hot` | boost low 0.969 dB; boost high 7.044 dB; gain low 0.405; gain high 0.772 | met | 58 |
-| ctle | `slow_fets_fast_passives_cold_high` | boost low 0.523 dB; boost high 7.281 dB; gain low 0.403; gain high 0.841 | met (extra case) | 173 |
-| ctle | `fast_fets_slow_passives_cold` | boost low 0.209 dB; boost high 7.335 dB; gain low 0.414; gain high 0.912 | met (extra case) | 293 |
-| ctle | `fast_fets_slow_passives_hot_low` | boost low 0.486 dB; boost high 7.134 dB; gain low 0.412; gain high 0.847 | met | 50 |
-| ctle_saturation | `slow_cold` | margin -34.45 mV | missed: margin | 8 |
-| ctle_saturation | `fast_hot_low` | margin -81.22 mV | missed: margin | 4 |
-| ctle_saturation | `slow_fets_fast_passives_hot` | margin -23.13 mV | missed: margin | 7 |
-| ctle_saturation | `slow_fets_fast_passives_cold_high` | margin 16.89 mV | met (extra case) | 8 |
-| ctle_saturation | `fast_fets_slow_passives_cold` | margin -90.82 mV | missed: margin (extra case) | 46 |
-| ctle_saturation | `fast_fets_slow_passives_hot_low` | margin -138.4 mV | missed: margin | 5 |
+| ctle | `fast_hot_low` | boost low 0.673 dB; boost high 6.703 dB; gain low 0.416; gain high 0.777; saturation 32.4 mV (no row) | met | 99 |
+| ctle | `slow_cold` | boost low 0.696 dB; boost high 7.681 dB; gain low 0.460; gain high 0.950; saturation 68.2 mV (no row) | met | 56 |
+| ctle | `slow_fets_fast_passives_hot` | boost low 0.894 dB; boost high 6.152 dB; gain low 0.446; gain high 0.765; saturation 96.9 mV (no row) | met | 90 |
+| ctle | `slow_fets_fast_passives_cold_high` | not run again on the changed CTLE (queued behind the run below, which was stopped) | not run (extra case) | |
+| ctle | `fast_fets_slow_passives_cold` | stopped after 17 minutes in its operating point at ff, 1.89 V and −20 °C, no figure | not run (extra case) | |
+| ctle | `fast_fets_slow_passives_hot_low` | boost low 0.653 dB; boost high 7.321 dB; gain low 0.443; gain high 0.886; saturation −24.5 mV (no row) | met | 98 |
+| ctle_saturation | `slow_cold` | margin 63.17 mV | met | 2 |
+| ctle_saturation | `fast_hot_low` | margin 27.95 mV | met | 7 |
+| ctle_saturation | `slow_fets_fast_passives_hot` | margin 91.87 mV | met | 3 |
+| ctle_saturation | `slow_fets_fast_passives_cold_high` | margin 90.39 mV | met (extra case) | 2 |
+| ctle_saturation | `fast_fets_slow_passives_cold` | margin -16.28 mV, triode from 1.87 V at the pad | missed: margin (extra case) | 200 |
+| ctle_saturation | `fast_fets_slow_passives_hot_low` | margin -28.54 mV, triode from 1.68 V at the pad | missed: margin | 6 |
 | demux | `slow_cold` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.787 ns; wclk_q 0 edges (from the log) | met | 508 |
 | demux | `fast_hot_low` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.896 ns; wclk_q 0 edges (from the log) | met | 524 |
 | demux | `slow_fets_fast_passives_cold` | order 0 bits; swap 0 bits; slip 0 bits; idle 0 bits; valid 9.787 ns; wclk_q 0 edges (from the log) | met | 658 |
@@ -169,21 +169,21 @@ The clock buffer's own duty error (`duty_clk` of the strobe path testbench, whic
 |---|---|---|---|---|
 | slicer | clock to output at 10 mV, slow transistors | 326.1 ps at `slow_cold`, 327.9 ps at `slow_fets_fast_passives_cold` (≤ 300 ps) | At 1.71 V the ss latch is slower cold than hot, and the rising output has one stage more than the falling one (57 ps later). Widening the output stages in netlist copies gave 301 to 308 ps. In netlist copies of the redrawn DAC at `slow_cold`, a clock tail of W = 12 µm gave 333.9 ps, latch NMOS of W = 3 µm 324.3 ps, latch PMOS of W = 2 µm 334.7 ps and both 328.1 ps, against 328.4 ps as drawn (the bench's clock-to-output part alone). | Kept as a row and left open. Note "Slicer at the crossed corners". |
 | slicer | DAC step near zero, ff with res and cap high, 105 °C, 1.71 V | 4.45 mV from code 0 to ±1 and 4.57 mV a code at 1.0 V common mode, against 3.80 mV on average at 1.175 V (row met) | The product of unit current and res_high_po is largest at this crossing (static 3.37 to 4.02 mV a code), and the threshold pair adds a few percent near zero and at a low common mode. The range at the other end, 233.7 mV at `slow_fets_fast_passives_cold`, leaves little room to lower the unit current. | Recorded. Note "Slicer DAC range and wake". |
-| ctle | DC gain of the highest preset | 0.396 at `fast_hot_low` (≥ 0.4) | The pad-side input device runs close to the edge of saturation at ff and hot, and its lower output resistance takes part of the gain. | Kept as a row. Note "CTLE at the crossed corners". |
-| ctle | input pair saturation from 0.72 V to VDDQ | −23.1 to −138.4 mV at five of six crossings; +16.9 mV only at `slow_fets_fast_passives_cold_high` | With dq at VDDQ the pad-side device of the lowest preset has 0.04 to 0.15 V across it against 0.12 to 0.19 V of saturation voltage, and it leaves saturation from 1.53 to 1.75 V at the pad. This is the open item on CTLE headroom. | Kept as a row. Same note. |
+| ctle | input pair saturation from 0.72 V to VDDQ | −28.5 mV at `fast_fets_slow_passives_hot_low` and −16.3 mV at `fast_fets_slow_passives_cold` (≥ 0 mV); 27.9 to 91.9 mV at the other four | Before the headroom change the margin was −23.1 to −138.4 mV at five of six crossings. The changed CTLE keeps the pad-side device saturated except with ff transistors and high passives, where the lowest preset's output falls furthest below a common mode of 1.14 V and the ff device's threshold is low. It leaves saturation only from 1.68 V and 1.87 V at the pad. | Kept as a row. Note "CTLE input headroom". |
 | pad_esd | capacitance at 1.26 V | 216.2 fF at `slow_cold`, 205.1 fF at `slow_fets_fast_passives_hot`, 201.4 fF at `fast_fets_slow_passives_hot_low` (≤ 200 fF) | The cell is 200 fF at typical, the plate follows the capacitance corner and the clamp junctions grow hot and at a low VDDQ. The channel loss stays 5.045 to 5.048 dB. | Kept as a row. Note "Pad capacitance over the crossed corners". |
 | clk_buf, strobe testbench | gating check of `benches/strobe.sp` | first clk pulse 496.6 ps at `fast_hot_low`, 518.8 ps at `slow_cold` (≥ 562.5 ps); the deck exits 1 and no strobe figure counts | The first strobe pulse after start-up is short, and the gate's retiming flops have no reset, so the operating point can leave them open before any edge clocks in the low enable. | Mended in a copy, `benches/crossed/strobe.sp`, which opens the gate a quarter period after the third strobe edge and counts pulses from there. Every crossing passes with it. Note "clk_buf passes the first strobe pulse from an undefined gate state". |
 | bias | wake to 1 % | 31.55 ns at `slow_cold` (CTLE tail current) and 30.67 ns at `slow_fets_fast_passives_cold` (thresholds at ±11), ≤ 30 ns | At `slow_cold` the CTLE's own tail current is the last to settle. At the other crossing the thresholds settle while the threshold network's common mode returns from VDD, which moves the switch nodes of the DAC arrays. | Kept as a row. Note "Slicer DAC range and wake". |
 
 ## Blocks under change
 
-Three cells were being changed by other work while these runs were made. They were run last, after `make all` at 01:58, and every file named below was as committed in d9a6a3a (01:15). Times are UTC on 2026-12-21 unless a date is given.
+Three cells were being changed by other work while these runs were made, and the CTLE was run again after its headroom change. They were run last, after `make all` at 01:58, and every file named below was as committed in d9a6a3a (01:15). Times are UTC on 2026-12-21 unless a date is given.
 
 | Block | Bench | Version run | Change in |
 |---|---|---|---|
 | bias | `benches/bias.sp` (00:29) | `cells/bias.sch` of 00:11, netlist of 00:11; runs 02:07 to 02:41 UTC | yes, the enable gates the CTLE and DAC tails |
 | replica | `benches/tune.sp` with `build/rtl/tune_ctrl.vvp` from `rtl/tune_ctrl.sv` | `cells/replica.sch` and `cells/replica/` with the resized comparators and the 3.45 µm bank (note "Replica bank range"); the four tune runs were made again on 2026-12-21 from 07:02 to 07:10 UTC with `-j 2` | yes, the comparators, the bank and the sheet's drawing |
 | demux | `benches/demux.sp` (00:38) | `cells/demux.sch` and `cells/demux/` of 00:11, netlist of 01:25; runs 02:09 to 02:43 UTC | yes, `wclk_q` is drawn and its check passes at all four crossings |
+| ctle | `benches/ctle.sp` as committed in 0df2837 (margins from two more operating points; the bench now takes them from held copies in its first operating point) and `benches/crossed/ctle_saturation.sp` | `cells/ctle.sch` as committed in 0df2837 (the headroom change); runs 07:18 to 07:43 UTC | yes, the ctle and ctle_saturation rows above are from these runs, and the figures before the change are kept in the tables on passives and failures |
 
 The tune runs now count, and every replica row is met at the four crossings. With ss transistors and low passives at −20 °C the loop still locks at a half-mode code well above the full-speed one (24 against 18), and RC is 4.283 ns, 5.9 % below 4.55 ns. The lowest code at any crossing is 3 (half mode, ff with high passives, 105 °C) and the highest 24 (half mode, ss with low passives, −20 °C), so every lock keeps three or more codes spare at each end. Those runs had no comparator offset applied.
 
@@ -191,4 +191,5 @@ The tune runs now count, and every replica row is met at the four crossings. Wit
 
 - No crossing was run on the lane, the bit-level model, the trim bench or the logic, and no mismatch sample was run at any crossing.
 - The crossings of passives against transistors were run at both supply and temperature cases only for channel, pad_esd, term, wdrv, ctle and ctle_saturation. The other blocks ran at the case chosen in the table above.
+- On the CTLE after its headroom change, the ctle bench was not run again at its two extra cases of passives against transistors, and the bias bench, which measures the CTLE's wake, was not run again at any crossing.
 - The latch sizes tried for clock to output were run only on netlist copies at `slow_cold`, and the slicer keeps its latch as drawn. The DAC of the slicer cell was redrawn, and its crossings above were run on the cell.

@@ -10,4 +10,4 @@ Both misses most likely have one cause. With dq near VDDQ the source of the pad-
 
 ## Fix
 
-None was made here. The CTLE needs more drain headroom for the pad-side device at the top of the pad swing, which is the open item on CTLE headroom, and the DC gain of the highest preset moves with it. A smaller DC drop across the load legs gives it, either as less tail current or as lower load legs with the degeneration legs scaled alike, so that the boost and gain ratios hold. Rerun `ctle` and `ctle_saturation` of the crossed configuration after the change.
+The input pair, the fixed degeneration, the loads and the tail idle switches were changed for headroom (note "CTLE input headroom"). PMOS sources now carry most of the tail current, so the loads set the common mode and drop little with high passives. Run again on the changed CTLE, the lowest DC gain at the four crossings of the `crossed` target is 0.416 at `fast_hot_low`, and the saturation check passes at four of the six crossings. With ff transistors and high passives it still misses, by 28.5 mV at 1.71 V and 105 °C and by 16.3 mV at 1.89 V and −20 °C, and the pad-side device leaves saturation only from 1.68 V and 1.87 V at the pad. The crossed corners document lists every run.
