@@ -54,6 +54,9 @@ xsep outp outn clk sep sepn 0 0 0 0 hi 0 hi hi nbias_dac vdd_dac 0 slicer
 xsen outp outn clk sen senn hi 0 0 0 hi 0 hi hi nbias_dac vdd_dac 0 slicer
 xsop outp outn clk sop sopn 0 0 0 0 hi 0 hi hi nbias_dac vdd_dac 0 slicer
 xson outp outn clk son sonn hi 0 0 0 hi 0 hi hi nbias_dac vdd_dac 0 slicer
+* route to the four slicers, 100 um estimated
+croutep outp 0 20f
+crouten outn 0 20f
 .nodeset v(xsep.cm)=1.17 v(xsep.ap)=1.17 v(xsep.an)=1.17
 .nodeset v(xsen.cm)=1.17 v(xsen.ap)=1.17 v(xsen.an)=1.17
 .nodeset v(xsop.cm)=1.17 v(xsop.ap)=1.17 v(xsop.an)=1.17

@@ -46,6 +46,9 @@ xslice1 outp outn clk q1 qn1 vss vss vss vss vss vss vss vss nbias vdd vss slice
 xslice2 outp outn clk q2 qn2 vss vss vss vss vss vss vss vss nbias vdd vss slicer
 xslice3 outp outn clk q3 qn3 vss vss vss vss vss vss vss vss nbias vdd vss slicer
 xslice4 outp outn clk q4 qn4 vss vss vss vss vss vss vss vss nbias vdd vss slicer
+* route to the four slicers, 100 um estimated
+croutep outp vss 20f
+crouten outn vss 20f
 .ends
 
 vdd vdd 0 {vdd}

@@ -95,13 +95,13 @@ C {devices/lab_pin.sym} 3780 400 0 0 {name=l295 lab=en}
 C {devices/lab_pin.sym} 3820 400 0 0 {name=l296 lab=vss}
 T {idle switch at the current density of MEp, lets pb rise and the sources close} 3860 360 0 0 0.2 0.2 {}
 T {input pair} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=M1p W=10 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=M1p W=5 L=0.25 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l27 lab=outn}
 C {devices/lab_pin.sym} 20 790 0 0 {name=l28 lab=sp}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l29 lab=dq}
 C {devices/lab_pin.sym} 20 760 0 0 {name=l30 lab=vss}
-T {0.42 mA, narrow and L=0.25 so that its gate-source voltage keeps it saturated with dq at VDDQ} 60 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 393 760 0 0 {name=M1n W=10 L=0.25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {0.42 mA, narrow and L=0.25 so that its gate-source voltage keeps it saturated with dq at VDDQ, two units placed ABBA with M1n} 60 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 393 760 0 0 {name=M1n W=5 L=0.25 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 413 730 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 413 790 0 0 {name=l32 lab=sn}
 C {devices/lab_pin.sym} 373 760 0 0 {name=l33 lab=vref}
@@ -452,12 +452,3 @@ C {devices/lab_pin.sym} 980 3790 0 0 {name=l269 lab=k4p}
 C {devices/lab_pin.sym} 980 3850 0 0 {name=l270 lab=k4n}
 C {devices/lab_pin.sym} 940 3820 0 0 {name=l271 lab=cap4}
 C {devices/lab_pin.sym} 980 3820 0 0 {name=l272 lab=vss}
-T {estimated wire loads} 0 4080 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 4220 0 0 {name=cw_outp value=20f m=1}
-C {devices/lab_pin.sym} 0 4190 0 0 {name=l273 lab=outp}
-C {devices/lab_pin.sym} 0 4250 0 0 {name=l274 lab=vss}
-T {estimated wire, 100 um to the slicers} 40 4200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 359 4220 0 0 {name=cw_outn value=20f m=1}
-C {devices/lab_pin.sym} 359 4190 0 0 {name=l275 lab=outn}
-C {devices/lab_pin.sym} 359 4250 0 0 {name=l276 lab=vss}
-T {estimated wire, 100 um to the slicers} 399 4200 0 0 0.2 0.2 {}

@@ -22,6 +22,10 @@ xsen outp outn clk sen senn ten7 ten6 ten5 ten4 ten3 ten2 ten1 ten0 nbias_dac vd
 xsop outp outn clkb sop sopn top7 top6 top5 top4 top3 top2 top1 top0 nbias_dac vdd vss slicer
 xson outp outn clkb son sonn ton7 ton6 ton5 ton4 ton3 ton2 ton1 ton0 nbias_dac vdd vss slicer
 
+* route from the CTLE to the four slicers, 100 um estimated
+croutep outp vss 20f
+crouten outn vss 20f
+
 * unrolled selection and retiming
 xdfe sep sen sop son clk clkb force1 force0 de do vdd vss dfe_sel
 

@@ -30,6 +30,9 @@ xsep outp outn 0 sep sepn 0 0 0 0 hi 0 hi hi nbias_dac vdd 0 slicer
 xsen outp outn 0 sen senn hi 0 0 0 hi 0 hi hi nbias_dac vdd 0 slicer
 xsop outp outn 0 sop sopn 0 hi 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 xson outp outn 0 son sonn hi hi 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+* route to the four slicers, 100 um estimated
+croutep outp 0 20f
+crouten outn 0 20f
 
 * the threshold network has a false operating point far below ground
 .nodeset v(xsep.cm)={{CM}} v(xsep.ap)={{CM}} v(xsep.an)={{CM}}

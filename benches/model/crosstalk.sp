@@ -43,6 +43,9 @@ xsep1 outp1 outn1 0 sep1 sepn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
 xsen1 outp1 outn1 0 sen1 senn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
 xsop1 outp1 outn1 0 sop1 sopn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
 xson1 outp1 outn1 0 son1 sonn1 0 0 0 0 0 0 0 0 nbias_dac1 vdd 0 slicer
+* route to the four slicers, 100 um estimated
+croutep1 outp1 0 20f
+crouten1 outn1 0 20f
 
 * copy 2: neighbour b steps
 xdrv_v2 0 vdd_dram far_v2 vdd_dram vddq_dram 0 wdrv
@@ -71,6 +74,9 @@ xsep2 outp2 outn2 0 sep2 sepn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
 xsen2 outp2 outn2 0 sen2 senn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
 xsop2 outp2 outn2 0 sop2 sopn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
 xson2 outp2 outn2 0 son2 sonn2 0 0 0 0 0 0 0 0 nbias_dac2 vdd 0 slicer
+* route to the four slicers, 100 um estimated
+croutep2 outp2 0 20f
+crouten2 outn2 0 20f
 
 * The operating point of the terminated pads takes gmin stepping a thousand iterations at the fast
 * corner, and source stepping a few hundred.

@@ -34,6 +34,9 @@ xsep outp outn 0 sep sepn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 xsen outp outn 0 sen senn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 xsop outp outn 0 sop sopn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
 xson outp outn 0 son sonn 0 0 0 0 0 0 0 0 nbias_dac vdd 0 slicer
+* route to the four slicers, 100 um estimated
+croutep outp 0 20f
+crouten outn 0 20f
 
 .options klu
 
