@@ -436,7 +436,9 @@ def small_signal_response(frequency, response, signal):
     require(frequency.size >= 10 and np.all(np.diff(frequency) > 0), "frequencies must rise")
     require(frequency.size == response.size, "one response value is needed at each frequency")
     require(signal.size >= 2 and abs(signal[0]) < 1e-6, "the signal must start at rest")
-    count = 1 << int(np.ceil(np.log2(max(4 * signal.size, 16384))))
+    # Take at least 328 ns. At slow the CTLE's step response still creeps by about a tenth of its
+    # final value over the first 20 ns, and an 82 ns grid folds that tail back onto the response.
+    count = 1 << int(np.ceil(np.log2(max(4 * signal.size, 65536))))
     grid = np.fft.rfftfreq(count, DT)
     require(frequency[-1] < grid[-1], "the sweep reaches past the grid's Nyquist frequency")
     inside = grid <= frequency[-1]
