@@ -49,6 +49,20 @@ The crossed corners are in the crossed corners document. The pad-side device now
 
 The bias bench at typical (`signoff sim signoff/slice.toml bias`, schematic) gives a CTLE wake of 15.99 ns and 1.7 nA in the CTLE in idle, so the PMOS diode branch closes with the tails and does not slow the wake there.
 
-## What was not run
+## The lane on this CTLE
 
-The lane and the model were not run on this CTLE, so the receive energy and the eye rows rest on the earlier CTLE. The bias bench was run at typical only.
+The lane and the model bench were run on this CTLE at every corner, with the sheet redrawn with wires and the input devices as two units a side (`signoff sim signoff/slice.toml lane` and `model`, run folders `lead/lane-typical`, `lead/lane-slow-r2`, `lead/lane-fast-r`, `lead/model-typical`, `lead/model-slow`, `lead/model-fast`, schematic).
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| PRBS7 errors in 144 bits | 0 | 0 | 0 |
+| eye at the slicer input (mV) | 531.1 | 529.2 | 511.3 |
+| model eye agreement (%) | 1.58 | 0.74 | 0.70 |
+| receive energy (pJ/bit) | 3.52 | 3.08 | 4.04 |
+| errors in 10^6 bits, full and half speed (model) | 0, 0 | 0, 0 | 0, 0 |
+| read latency (ns) | 24.19 | 24.13 | 23.62 |
+| idle exit (ns) | 90 | 80 | 90 |
+
+Against the last lane runs on the earlier CTLE the eye grew by 29 to 41 mV and the receive energy by 0.33 to 0.51 pJ/bit, about what the PMOS sources' extra current predicts. The lane at slow first stopped in the model's block measurement, which is the subject of the note Model impulse window at slow.
+
+The bias bench was run at typical only.
