@@ -63,6 +63,6 @@ The lane and the model bench were run on this CTLE at every corner, with the she
 | read latency (ns) | 24.19 | 24.13 | 23.62 |
 | idle exit (ns) | 90 | 80 | 90 |
 
-Against the last lane runs on the earlier CTLE the eye grew by 29 to 41 mV and the receive energy by 0.33 to 0.51 pJ/bit, about what the PMOS sources' extra current predicts. The lane at slow first stopped in the model's block measurement, which is the subject of the note Model impulse window at slow.
+Against the last lane runs on the earlier CTLE the eye grew by 29 to 41 mV and the receive energy by 0.34 to 0.51 pJ/bit (0.42 at typical, where the CTLE's own supply current above predicts 0.34). The lane at slow first stopped in the model's block measurement, which is the subject of the note Model impulse window at slow.
 
 The bias bench was run at typical only.
