@@ -108,6 +108,50 @@ xbot5 bottomp5 bottomn5 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=0 p0=1 pad=0.72
 xbot6 bottomp6 bottomn6 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=0 pad=0.72
 xbot7 bottomp7 bottomn7 k4 k3 k2 k1 k0 vddh 0 held_lane p2=1 p1=1 p0=1 pad=0.72
 
+* One input unit that copies the terminal voltages of a held CTLE's input device through
+* followers, for its saturation voltage. The copies read the CTLE's nodes by name, which an
+* extracted netlist keeps, while it numbers the devices themselves.
+.subckt input_unit drain gate source
+edrain d 0 drain 0 1
+egate g 0 gate 0 1
+esource s 0 source 0 1
+xm d g s 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+xutop0p topn0 xtop0.dq xtop0.xctle.sp input_unit
+xutop0n topp0 xtop0.vref xtop0.xctle.sn input_unit
+xutop1p topn1 xtop1.dq xtop1.xctle.sp input_unit
+xutop1n topp1 xtop1.vref xtop1.xctle.sn input_unit
+xutop2p topn2 xtop2.dq xtop2.xctle.sp input_unit
+xutop2n topp2 xtop2.vref xtop2.xctle.sn input_unit
+xutop3p topn3 xtop3.dq xtop3.xctle.sp input_unit
+xutop3n topp3 xtop3.vref xtop3.xctle.sn input_unit
+xutop4p topn4 xtop4.dq xtop4.xctle.sp input_unit
+xutop4n topp4 xtop4.vref xtop4.xctle.sn input_unit
+xutop5p topn5 xtop5.dq xtop5.xctle.sp input_unit
+xutop5n topp5 xtop5.vref xtop5.xctle.sn input_unit
+xutop6p topn6 xtop6.dq xtop6.xctle.sp input_unit
+xutop6n topp6 xtop6.vref xtop6.xctle.sn input_unit
+xutop7p topn7 xtop7.dq xtop7.xctle.sp input_unit
+xutop7n topp7 xtop7.vref xtop7.xctle.sn input_unit
+xubot0p bottomn0 xbot0.dq xbot0.xctle.sp input_unit
+xubot0n bottomp0 xbot0.vref xbot0.xctle.sn input_unit
+xubot1p bottomn1 xbot1.dq xbot1.xctle.sp input_unit
+xubot1n bottomp1 xbot1.vref xbot1.xctle.sn input_unit
+xubot2p bottomn2 xbot2.dq xbot2.xctle.sp input_unit
+xubot2n bottomp2 xbot2.vref xbot2.xctle.sn input_unit
+xubot3p bottomn3 xbot3.dq xbot3.xctle.sp input_unit
+xubot3n bottomp3 xbot3.vref xbot3.xctle.sn input_unit
+xubot4p bottomn4 xbot4.dq xbot4.xctle.sp input_unit
+xubot4n bottomp4 xbot4.vref xbot4.xctle.sn input_unit
+xubot5p bottomn5 xbot5.dq xbot5.xctle.sp input_unit
+xubot5n bottomp5 xbot5.vref xbot5.xctle.sn input_unit
+xubot6p bottomn6 xbot6.dq xbot6.xctle.sp input_unit
+xubot6n bottomp6 xbot6.vref xbot6.xctle.sn input_unit
+xubot7p bottomn7 xbot7.dq xbot7.xctle.sp input_unit
+xubot7n bottomp7 xbot7.vref xbot7.xctle.sn input_unit
+
 
 * Skip gmin stepping and go straight to source stepping. At ff and -20 C the bias node of the
 * PMOS source mirror, the source nodes of the copies held at 0.72 V and the 32 slicers, whose
@@ -166,39 +210,39 @@ echo "power_mw = $&power"
 
 * least saturation margin of both input devices, every pad at VDDQ, then at 0.72 V
 let top = vector(16)
-let top[0] = v(topn0) - v(xtop0.xctle.sp) - @m.xtop0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[1] = v(topp0) - v(xtop0.xctle.sn) - @m.xtop0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[2] = v(topn1) - v(xtop1.xctle.sp) - @m.xtop1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[3] = v(topp1) - v(xtop1.xctle.sn) - @m.xtop1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[4] = v(topn2) - v(xtop2.xctle.sp) - @m.xtop2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[5] = v(topp2) - v(xtop2.xctle.sn) - @m.xtop2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[6] = v(topn3) - v(xtop3.xctle.sp) - @m.xtop3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[7] = v(topp3) - v(xtop3.xctle.sn) - @m.xtop3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[8] = v(topn4) - v(xtop4.xctle.sp) - @m.xtop4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[9] = v(topp4) - v(xtop4.xctle.sn) - @m.xtop4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[10] = v(topn5) - v(xtop5.xctle.sp) - @m.xtop5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[11] = v(topp5) - v(xtop5.xctle.sn) - @m.xtop5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[12] = v(topn6) - v(xtop6.xctle.sp) - @m.xtop6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[13] = v(topp6) - v(xtop6.xctle.sn) - @m.xtop6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[14] = v(topn7) - v(xtop7.xctle.sp) - @m.xtop7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[15] = v(topp7) - v(xtop7.xctle.sn) - @m.xtop7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[0] = v(topn0) - v(xtop0.xctle.sp) - @m.xutop0p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[1] = v(topp0) - v(xtop0.xctle.sn) - @m.xutop0n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[2] = v(topn1) - v(xtop1.xctle.sp) - @m.xutop1p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[3] = v(topp1) - v(xtop1.xctle.sn) - @m.xutop1n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[4] = v(topn2) - v(xtop2.xctle.sp) - @m.xutop2p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[5] = v(topp2) - v(xtop2.xctle.sn) - @m.xutop2n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[6] = v(topn3) - v(xtop3.xctle.sp) - @m.xutop3p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[7] = v(topp3) - v(xtop3.xctle.sn) - @m.xutop3n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[8] = v(topn4) - v(xtop4.xctle.sp) - @m.xutop4p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[9] = v(topp4) - v(xtop4.xctle.sn) - @m.xutop4n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[10] = v(topn5) - v(xtop5.xctle.sp) - @m.xutop5p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[11] = v(topp5) - v(xtop5.xctle.sn) - @m.xutop5n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[12] = v(topn6) - v(xtop6.xctle.sp) - @m.xutop6p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[13] = v(topp6) - v(xtop6.xctle.sn) - @m.xutop6n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[14] = v(topn7) - v(xtop7.xctle.sp) - @m.xutop7p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let top[15] = v(topp7) - v(xtop7.xctle.sn) - @m.xutop7n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let bottom = vector(16)
-let bottom[0] = v(bottomn0) - v(xbot0.xctle.sp) - @m.xbot0.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[1] = v(bottomp0) - v(xbot0.xctle.sn) - @m.xbot0.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[2] = v(bottomn1) - v(xbot1.xctle.sp) - @m.xbot1.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[3] = v(bottomp1) - v(xbot1.xctle.sn) - @m.xbot1.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[4] = v(bottomn2) - v(xbot2.xctle.sp) - @m.xbot2.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[5] = v(bottomp2) - v(xbot2.xctle.sn) - @m.xbot2.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[6] = v(bottomn3) - v(xbot3.xctle.sp) - @m.xbot3.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[7] = v(bottomp3) - v(xbot3.xctle.sn) - @m.xbot3.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[8] = v(bottomn4) - v(xbot4.xctle.sp) - @m.xbot4.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[9] = v(bottomp4) - v(xbot4.xctle.sn) - @m.xbot4.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[10] = v(bottomn5) - v(xbot5.xctle.sp) - @m.xbot5.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[11] = v(bottomp5) - v(xbot5.xctle.sn) - @m.xbot5.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[12] = v(bottomn6) - v(xbot6.xctle.sp) - @m.xbot6.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[13] = v(bottomp6) - v(xbot6.xctle.sn) - @m.xbot6.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[14] = v(bottomn7) - v(xbot7.xctle.sp) - @m.xbot7.xctle.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[15] = v(bottomp7) - v(xbot7.xctle.sn) - @m.xbot7.xctle.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[0] = v(bottomn0) - v(xbot0.xctle.sp) - @m.xubot0p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[1] = v(bottomp0) - v(xbot0.xctle.sn) - @m.xubot0n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[2] = v(bottomn1) - v(xbot1.xctle.sp) - @m.xubot1p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[3] = v(bottomp1) - v(xbot1.xctle.sn) - @m.xubot1n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[4] = v(bottomn2) - v(xbot2.xctle.sp) - @m.xubot2p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[5] = v(bottomp2) - v(xbot2.xctle.sn) - @m.xubot2n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[6] = v(bottomn3) - v(xbot3.xctle.sp) - @m.xubot3p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[7] = v(bottomp3) - v(xbot3.xctle.sn) - @m.xubot3n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[8] = v(bottomn4) - v(xbot4.xctle.sp) - @m.xubot4p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[9] = v(bottomp4) - v(xbot4.xctle.sn) - @m.xubot4n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[10] = v(bottomn5) - v(xbot5.xctle.sp) - @m.xubot5p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[11] = v(bottomp5) - v(xbot5.xctle.sn) - @m.xubot5n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[12] = v(bottomn6) - v(xbot6.xctle.sp) - @m.xubot6p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[13] = v(bottomp6) - v(xbot6.xctle.sn) - @m.xubot6n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[14] = v(bottomn7) - v(xbot7.xctle.sp) - @m.xubot7p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bottom[15] = v(bottomp7) - v(xbot7.xctle.sn) - @m.xubot7n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sat_top_mv = vecmin(top) * 1000
 let sat_bottom_mv = vecmin(bottom) * 1000
 if sat_top_mv < -1800 or sat_top_mv > 1800 or sat_bottom_mv < -1800 or sat_bottom_mv > 1800
