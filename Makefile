@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all deps cells rtl logic lane test signoff clean
+.PHONY: all deps cells rtl layout plots-layout logic lane test signoff clean
 
-all: cells rtl
+all: cells rtl layout
 
 # Python packages the lane script and the tests import
 deps:
@@ -24,6 +24,23 @@ build/cells/%.spice: cells/%.sch cells/%.sym $$(wildcard cells/$$*/*.sch cells/$
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@
+
+# draw the CTLE in Magic from the kit's device cells
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/ctle.gds
+
+build/layout/ctle.gds: layout/ctle.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/ctle.log 2>&1 || (tail -20 build/layout/ctle.log; exit 1)
+	@grep -q "wrote build/layout/ctle.gds" build/layout/ctle.log || (tail -20 build/layout/ctle.log; exit 1)
+
+# picture of the drawn CTLE
+plots-layout: doc/plots/ctle_layout.png
+
+doc/plots/ctle_layout.png: layout/plot.py build/layout/ctle.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ctle.gds $@
 
 # compile the logic for d_cosim, and the whole byte to check that it compiles
 rtl: build/rtl/tune_ctrl.vvp build/rtl/trim_top.vvp build/rtl/byte_ctrl.vvp
