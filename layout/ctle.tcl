@@ -395,12 +395,13 @@ foreach u {M1na M1nb} {
     via1 [col $u 1] [expr {$yq - 1.8}]
     gatevia $u bottom [finger $u 0]
 }
+# each line is the mirror image of its partner
 h m2 [expr {$yq + 1.8}] -4.5 [col M1pb 0]
 via2 -4.5 [expr {$yq + 1.8}]
-h m2 [expr {$yq + 0.9}] [col M1na 0] 4.5
+h m2 [expr {$yq + 0.9}] [expr {-[col M1pb 0]}] 4.5
 via2 4.5 [expr {$yq + 0.9}]
 h m2 [expr {$yq - 0.9}] -5.2 [col M1pb 1]
-h m2 [expr {$yq - 1.8}] [col M1na 1] 5.2
+h m2 [expr {$yq - 1.8}] [expr {-[col M1pb 1]}] 5.2
 set ydq [expr {[pady M1pa top] + 0.075}]
 h m2 $ydq -3.3 3.3
 port dq m2 0 $ydq
@@ -647,6 +648,15 @@ gatelink MKF $xl
 via1 $xl -0.2
 h m2 -0.2 -$xvdd $xl
 via2 -$xvdd -0.2
+
+# Bank switch guard rings to vss
+foreach mk {MKF MK4 MK3 MK2 MK1 MK0} {
+    lassign $::dev($mk) x y w
+    h m1 [expr {$y - $w / 2.0 - 0.785}] $x 2.4 0.23
+}
+v m1 2.4 -6.9 [expr {31.6 - 0.25 - 0.785}] 0.3
+h m1 -6.9 2.4 $xvss 0.3
+via12 $xvss -6.9
 
 # Unused contacts of single finger devices
 foreach {name side} {M2n bottom M2p bottom MEB bottom M1pa bottom M1pb bottom \
