@@ -1,15 +1,9 @@
 # CTLE layout
 
-# The p half (M1p input, sp, tp, outn) sits left of x = 0 and the n half
-# mirrors it on the right. Coordinates are in um. Rows from the top: PMOS
-# sources, loads, input quad, tails, degeneration chains, bypass switches,
-# MIM bank. Every row of NMOS and resistors has its guard rings' bottoms on one
-# line, where a metal1 rail ties them to vss.
-
 drc off
 load ctle
 
-# Painting
+# Paint boxes
 proc rect {layer x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2)}]
     set xb [expr {max($x1, $x2)}]
@@ -27,7 +21,7 @@ proc v {layer x y1 y2 {w 0.3}} {
     rect $layer [expr {$x - $d}] $y1 [expr {$x + $d}] $y2
 }
 
-# Vias
+# Draw vias
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -48,13 +42,13 @@ proc via12 {x y} {via1 $x $y; via2 $x $y}
 proc via23 {x y} {via2 $x $y; via3 $x $y}
 proc via123 {x y} {via1 $x $y; via2 $x $y; via3 $x $y}
 
-# Port label on metal
+# Label a port on metal
 proc port {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
 
-# Kit device placement
+# Place kit devices
 proc place {name cell x y {orient 0}} {
     select top cell
     if {$orient} {
@@ -80,7 +74,7 @@ proc res {name l nx x y} {
     set ::dev($name) [list $x $y $l $nx]
 }
 
-# Device geometry
+# Find device terminals
 proc col {name j} {
     lassign $::dev($name) x y w l nf p
     return [expr {$x + ($j - $nf / 2.0) * $p}]
@@ -99,7 +93,7 @@ proc ringx {name} {
     return [expr {$nf * $p / 2.0 + 0.57}]
 }
 
-# Source and drain strap: via1 on every column of one parity, metal2 across
+# Strap one parity of columns on metal2
 proc strap {name parity dy {xa {}} {xb {}}} {
     lassign $::dev($name) x y w l nf
     set ys [expr {$y + $dy}]
@@ -115,7 +109,7 @@ proc strap {name parity dy {xa {}} {xb {}}} {
     h m2 $ys $lo $hi 0.38
 }
 
-# Gate strip: metal1 over the poly contacts on one side, stretched to xa..xb
+# Join gate contacts on metal1
 proc gate {name side {xa {}} {xb {}}} {
     lassign $::dev($name) x y w l nf p
     set half [expr {max(0.145, ($l - 0.04) / 2.0)}]
@@ -131,7 +125,8 @@ proc gate {name side {xa {}} {xb {}}} {
     h m1 [pady $name $side] $lo $hi 0.23
 }
 
-# Via on a gate strip, moved off the diffusion contacts
+# Drop a via on a gate strip
+# The via moves outward by 75 nm to keep metal1 spacing to the diffusion contacts.
 proc gatevia {name side x} {
     set y [pady $name $side]
     set y [expr {$side eq "top" ? $y + 0.075 : $y - 0.075}]
@@ -139,7 +134,8 @@ proc gatevia {name side x} {
     return $y
 }
 
-# Unused poly contact of a single finger device, metal1 grown to minimum area
+# Grow an unused gate contact
+# The kit cell's contact metal1 is under the minimum area when no wire lands on it.
 proc padfill {name side} {
     lassign $::dev($name) x
     set y [pady $name $side]
@@ -148,14 +144,14 @@ proc padfill {name side} {
     rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
 
-# Gate link: both strips of an alternating device joined outside its ring
+# Join alternating gate contacts outside the ring
 proc gatelink {name xl} {
     gate $name top $xl $xl
     gate $name bottom $xl $xl
     v m1 $xl [pady $name bottom] [pady $name top]
 }
 
-# Resistor terminals
+# Find resistor terminals
 proc rx {name i} {
     lassign $::dev($name) x y l nx
     return [expr {$x + ($i - ($nx - 1) / 2.0) * 1.17}]
@@ -174,7 +170,9 @@ proc rstrip {name side {xa {}} {xb {}}} {
     h m1 [rpad $name $side] $lo $hi 0.4
 }
 
-# Row lines (guard ring bottoms, vdd ring tops)
+# Set rows, rails and buses
+# The p half lies left of x = 0 and the n half mirrors it. Coordinates are in um.
+# Each row of NMOS and resistors has its guard ring bottoms on one vss rail.
 set yP 90.0
 set yL 72.0
 set yI 63.0
@@ -185,12 +183,12 @@ set xvss 42.0
 set xvdd 44.0
 set xtp 40.8
 
-# PMOS sources and bias mirror
+# Place PMOS sources
 mos MPn pfet_01v8 3 0.25 18 -8.5 [expr {$yP - 2.33}]
 mos MPB pfet_01v8 3 0.25 2 0 [expr {$yP - 2.33}]
 mos MPp pfet_01v8 3 0.25 18 8.5 [expr {$yP - 2.33}]
 
-# Loads, idle switches, bias
+# Place loads and bias
 res R1n 3.57 2 -8 [expr {$yL + 4.43}]
 res R2n 3.98 1 -4.5 [expr {$yL + 4.635}]
 mos M2n nfet_01v8 2 0.15 1 -11.5 [expr {$yL + 1.785}]
@@ -199,7 +197,7 @@ res R2p 3.98 1 4.5 [expr {$yL + 4.635}]
 mos M2p nfet_01v8 2 0.15 1 11.5 [expr {$yL + 1.785}]
 mos MNB nfet_01v8 4 1 2 0 [expr {$yL + 2.785}]
 
-# Input quad ABBA and fixed degeneration
+# Place input quad ABBA
 set yq [expr {$yI + 3.285}]
 mos M1pa nfet_01v8_lvt 5 0.25 1 -3.3 $yq
 mos M1na nfet_01v8_lvt 5 0.25 1 -1.1 $yq
@@ -208,14 +206,14 @@ mos M1pb nfet_01v8_lvt 5 0.25 1 3.3 $yq
 res RFp 1 4 -8.5 [expr {$yI + 3.145}]
 res RFn 1 4 8.5 [expr {$yI + 3.145}]
 
-# Tails and idle switches
+# Place tails
 mos MTp nfet_01v8 4 1 21 -24.1 [expr {$yT + 2.785}]
 mos MEp nfet_01v8 5 0.15 12 -5.6 [expr {$yT + 3.285}]
 mos MEB nfet_01v8 5 0.15 1 0 [expr {$yT + 3.285}]
 mos MEn nfet_01v8 5 0.15 12 5.6 [expr {$yT + 3.285}]
 mos MTn nfet_01v8 4 1 21 24.1 [expr {$yT + 2.785}]
 
-# Degeneration chains
+# Place degeneration chains
 res RMca 1 8 -34 [expr {$yR + 3.145}]
 res RSca0 1.37 4 -25 [expr {$yR + 3.33}]
 res RSca1 1.18 2 -18.5 [expr {$yR + 3.235}]
@@ -225,7 +223,7 @@ res RScb0 1.37 4 28.5 [expr {$yR + 3.33}]
 res RScb1 1.18 2 34 [expr {$yR + 3.235}]
 res RScb2 1.09 1 38.5 [expr {$yR + 3.19}]
 
-# Bypass switches, half switch, control inverters
+# Place switches and inverters
 set ym [expr {$yB + 3.285}]
 mos MBca0 nfet_01v8_lvt 5 0.15 4 -25 $ym
 mos MBca1 nfet_01v8_lvt 5 0.15 4 -18.5 $ym
@@ -240,7 +238,7 @@ foreach {n p x} $inverters {
     mos $p pfet_01v8 1 0.15 1 $x [expr {$yB + 4.265}]
 }
 
-# Bank switches
+# Place bank switches
 mos MKF nfet_01v8 2 0.15 6 0 0.3
 mos MK4 nfet_01v8 2 0.15 4 0 13.5
 mos MK3 nfet_01v8 2 0.15 2 0 20.4
@@ -248,7 +246,7 @@ mos MK2 nfet_01v8 2 0.15 1 0 24.6
 mos MK1 nfet_01v8 1 0.15 1 0 28.4
 mos MK0 nfet_01v8 0.5 0.15 1 0 31.6
 
-# MIM bank, rows of eight units a side
+# Place MIM bank
 # Each unit is turned a quarter so that its bottom plate contact lies below
 # the plate and a metal4 line can join the top plates along the row.
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.45 l 3.45]
@@ -268,25 +266,25 @@ for {set r 0} {$r < 6} {incr r} {
         for {set k 0} {$k < 8} {incr k} {
             set g [lindex $groups $k]
             if {$g eq {}} continue
-            # plates of two groups keep the MIM spacing
+            # space plates of two groups
             if {$k > 0 && [lindex $groups [expr {$k - 1}]] ne $g} {
                 set offset [expr {$offset + 0.85}]
             }
             set xk [expr {$s * ($offset + 4.4 * $k)}]
             place ${g}${side}_${r}_$k $unit $xk $yb 90
-            # join bottom plates of one group along the row
+            # join bottom plates
             if {$k > 0 && [lindex $groups [expr {$k - 1}]] eq $g} {
                 rect m3 [expr {$xk - $s * 1.9}] [expr {$yb - 2.655}] \
                     [expr {$xk - $s * 2.5}] [expr {$yb + 2.655}]
             }
         }
-        # join top plates along the row to the top plate bus
+        # join top plates
         h m4 [expr {$yb + 0.73}] [expr {$s * $xtp}] [expr {$s * 7.2}] 1.0
     }
 }
 select top cell
 
-# vss rails on the ring bottoms, vdd rail on the PMOS ring tops
+# Draw supply rails and trunks
 foreach y [list $yL $yI $yT $yR $yB] {
     h m1 $y -$xvss $xvss 0.23
     via12 -$xvss $y
@@ -302,11 +300,11 @@ v m3 $xvdd -7.5 91 0.6
 port vss m3 -$xvss -7.0
 port vdd m3 -$xvdd -7.0
 
-# top plate buses
+# Draw top plate buses
 v m4 -$xtp -2.77 62.55 1.0
 v m4 $xtp -2.77 62.55 1.0
 
-# PMOS row: vdd sources, outputs, pb gates
+# Wire PMOS row
 set yps [expr {$yP - 2.33}]
 strap MPn 0 0.75 -14.5
 strap MPB 0 0.75
@@ -320,38 +318,38 @@ strap MPn 1 -0.75
 strap MPp 1 -0.75
 via2 -4.5 [expr {$yps - 0.75}]
 via2 4.5 [expr {$yps - 0.75}]
-# one strip each side over MPn, MPB and MPp gates
+# join pb gates
 h m1 [pady MPB top] [expr {[finger MPn 1] - 0.145}] [expr {[finger MPp 17] + 0.145}] 0.23
 h m1 [pady MPB bottom] [expr {[finger MPn 0] - 0.145}] [expr {[finger MPp 16] + 0.145}] 0.23
 v m1 -2.47 [pady MPB bottom] [pady MPB top]
 v m1 2.47 [pady MPB bottom] [pady MPB top]
-# diode connection of MPB
+# connect MPB as diode
 rect m1 -0.115 [pady MPB bottom] 0.115 [expr {$yps - 1.4}]
 via12 0 [pady MPB bottom]
 v m3 0 [expr {[pady MPB bottom]}] [expr {$yL + 2.785 + 1.0}] 0.4
 
-# Output trunks
+# Draw output trunks
 v m3 -4.5 [expr {$yq + 1.8}] [expr {$yps - 0.75}] 0.4
 v m3 4.5 [expr {$yq + 0.9}] [expr {$yps - 0.75}] 0.4
 port outn m3 -4.5 82.0
 port outp m3 4.5 82.0
 
-# Loads
+# Wire loads
 foreach s {-1 1} r1 {R1n R1p} r2 {R2n R2p} m2 {M2n M2p} {
     set xr1 [expr {$s * 8}]
     set xr2 [expr {$s * 4.5}]
-    # R1 to vdd
+    # connect R1 to vdd
     rstrip $r1 top
     via12 $xr1 [rpad $r1 top]
     v m3 $xr1 [rpad $r1 top] [expr {$yps + 0.75}] 0.4
     via2 $xr1 [expr {$yps + 0.75}]
-    # R1 and R2 to the output
+    # connect R1 and R2 to the output
     rstrip $r1 bottom
     via1 $xr1 [rpad $r1 bottom]
     h m2 [rpad $r1 bottom] $xr1 $xr2
     via2 $xr2 [rpad $r1 bottom]
     via12 $xr2 [rpad $r2 top]
-    # R2 to the idle switch
+    # connect R2 to the idle switch
     set ycm [expr {[rpad $r2 bottom] - 0.7}]
     via1 $xr2 $ycm
     v m2 $xr2 $ycm 71.3
@@ -360,17 +358,17 @@ foreach s {-1 1} r1 {R1n R1p} r2 {R2n R2p} m2 {M2n M2p} {
     h m2 71.3 $xr2 $xd
     via1 $xd [expr {$yL + 2.285}]
     v m2 $xd 71.3 [expr {$yL + 2.285}]
-    # idle switch source to vss
+    # tie switch source to vss
     via1 $xs [expr {$yL + 1.285}]
     h m2 [expr {$yL + 1.285}] $xs [expr {$s * 10.3}]
     via1 [expr {$s * 10.3}] [expr {$yL + 1.285}]
     v m1 [expr {$s * 10.3}] $yL [expr {$yL + 1.285}]
-    # idle switch gate to en
+    # take switch gate to en
     gate $m2 top [expr {$s * 12.9}] [expr {$s * 12.9}]
     via12 [expr {$s * 12.9}] [pady $m2 top]
 }
 
-# Bias: pb into MNB drain, nbb to MEB, nbias to the tails
+# Wire bias
 set ynb [expr {$yL + 2.785}]
 strap MNB 1 1.0
 via12 0 [expr {$ynb + 1.0}]
@@ -384,7 +382,7 @@ via2 2.6 61.8
 h m2 61.8 -9.55 9.55
 port nbias m3 2.6 71.0
 
-# Input quad
+# Wire input quad
 foreach u {M1pa M1pb} {
     via1 [col $u 0] [expr {$yq + 1.8}]
     via1 [col $u 1] [expr {$yq - 0.9}]
@@ -395,7 +393,7 @@ foreach u {M1na M1nb} {
     via1 [col $u 1] [expr {$yq - 1.8}]
     gatevia $u bottom [finger $u 0]
 }
-# each line is the mirror image of its partner
+# mirror the quad lines in pairs
 h m2 [expr {$yq + 1.8}] -4.5 [col M1pb 0]
 via2 -4.5 [expr {$yq + 1.8}]
 h m2 [expr {$yq + 0.9}] [expr {-[col M1pb 0]}] 4.5
@@ -409,7 +407,7 @@ set yvref [expr {[pady M1na bottom] - 0.075}]
 h m2 $yvref -1.1 1.1
 port vref m2 0 $yvref
 
-# Fixed degeneration: sp or sn on top, tp or tn below
+# Wire fixed degeneration
 foreach s {-1 1} rf {RFp RFn} ys [list [expr {$yq - 0.9}] [expr {$yq - 1.8}]] {
     set xj [expr {$s * 5.2}]
     rstrip $rf top [expr {min($xj, $s * 8.5)}] [expr {max($xj, $s * 8.5)}]
@@ -425,7 +423,7 @@ foreach s {-1 1} rf {RFp RFn} ys [list [expr {$yq - 0.9}] [expr {$yq - 1.8}]] {
     via23 [expr {$s * $xtp}] 62.3
 }
 
-# Tails: vss sources, dt to the idle switch, nbias gates
+# Wire tails
 foreach s {-1 1} mt {MTp MTn} me {MEp MEn} {
     set yt [expr {$yT + 2.785}]
     set ye [expr {$yT + 3.285}]
@@ -445,21 +443,21 @@ foreach s {-1 1} mt {MTp MTn} me {MEp MEn} {
     gate $me bottom [expr {min($s * 1.5, $s * 5.6)}] [expr {max($s * 1.5, $s * 5.6)}]
     v m1 [expr {$s * 1.5}] [pady $me bottom] [pady $me top] 0.3
 }
-# en strip over MEp, MEB and MEn top contacts, out to the idle switch gates
+# Route en
 h m1 [pady MEB top] -12.9 12.9 0.23
 foreach x {-12.9 12.9} {
     via12 $x [pady MEB top]
     v m3 $x [pady MEB top] [pady M2n top] 0.4
 }
 port en m3 -12.9 66.0
-# MEB: drain nbb, source vss
+# wire MEB
 via1 [col MEB 0] [expr {$yT + 3.285 + 1.25}]
 via2 0 [expr {$yT + 3.285 + 1.25}]
 via1 [col MEB 1] [expr {$yT + 3.285 - 1.25}]
 v m2 [col MEB 1] $yT [expr {$yT + 3.285 - 1.25}]
 via1 [col MEB 1] $yT
 
-# Degeneration chains
+# Wire degeneration chains
 # left: tp RMca ca0 RSca0 ca1 RSca1 ca2 RSca2 cm
 # right: cm RMcb cb0 RScb0 cb1 RScb1 cb2 RScb2 tn
 set ybot [rpad RMca bottom]
@@ -474,12 +472,12 @@ foreach {ra rb rc rd xa0 xa1 xa2} {
     via12 $xa1 51.0
     via12 $xa2 $ybot
 }
-# tp and tn ends
+# connect tp and tn ends
 rstrip RMca top -40.8
 via123 -40.8 [rpad RMca top]
 h m1 [rpad RScb2 top] 38.5 40.8 0.4
 via123 40.8 [rpad RScb2 top]
-# cm: RSca2 top, RMcb top, MBca2, MH
+# route cm
 h m1 [rpad RSca2 top] -13.5 -11.3 0.4
 via12 -11.3 [rpad RSca2 top]
 v m3 -11.3 [expr {$ym - 1.25}] 52.9 0.4
@@ -491,7 +489,7 @@ v m2 16.0 [rpad RMcb top] 52.9
 via2 16.0 [rpad RMcb top]
 v m3 16.0 [expr {$ym + 1.25}] [rpad RMcb top] 0.4
 
-# Bypass switches: even columns on the lower node, odd on the upper
+# Wire bypass switches
 foreach {mb lo hi} {
     MBca0 -28.3 -21.0
     MBca1 -21.0 -15.7
@@ -505,7 +503,7 @@ foreach {mb lo hi} {
     strap $mb 1 -1.25 {} $hi
     via2 $hi [expr {$ym - 1.25}]
 }
-# chain nodes down to the switches
+# drop chain nodes to the switches
 set yhi [expr {$ym + 1.25}]
 set ylo [expr {$ym - 1.25}]
 v m3 -28.3 $yhi $ybot 0.4
@@ -515,7 +513,7 @@ v m3 25.3 $yhi $ybot 0.4
 v m3 31.8 $ylo 51.0 0.4
 v m3 36.2 $ylo $ybot 0.4
 via3 40.8 $ylo
-# half switch: cm on even columns, tn on odd
+# wire half switch
 strap MH 0 1.25 16.0
 via2 16.0 [expr {$ym + 1.25}]
 strap MH 1 -1.25 {} 22.6
@@ -525,7 +523,7 @@ via2 22.6 34.9
 h m2 34.9 22.6 40.8
 via23 40.8 34.9
 
-# Switch gates to the control tracks below the row
+# Route switch gates to tracks
 set tracks {MBca0 -25 37.3 MBcb0 28.5 37.3 MBca1 -18.5 36.7 MBcb1 34 36.7 \
     MBca2 -13.5 36.1 MBcb2 38.5 36.1 MH 18.06 35.5}
 foreach {mb xg yt} $tracks {
@@ -543,29 +541,29 @@ h m2 36.7 -18.5 34
 h m2 36.1 -13.5 38.5
 h m2 35.5 2.26 18.06
 
-# Control inverters
+# Wire control inverters
 foreach {n p x} $inverters preset {preset0 preset1 preset2 half} yt {37.3 36.7 36.1 35.5} {
     set yn [expr {$yB + 1.035}]
     set yp [expr {$yB + 4.265}]
     set xd [expr {$x - 0.24}]
     set xs [expr {$x + 0.24}]
-    # output: both drains to the track
+    # join drains to the track
     via1 $xd $yn
     via1 $xd $yp
     v m2 $xd $yn $yp
     via2 $xd 40.5
     v m3 $xd $yt 40.5 0.4
     via2 $xd $yt
-    # nfet source to vss
+    # tie nfet source to vss
     via1 $xs $yn
     h m2 $yn $xs [expr {$x + 1.2}]
     via1 [expr {$x + 1.2}] $yn
     v m1 [expr {$x + 1.2}] $yB $yn
-    # pfet source and ring to vdd
+    # tie pfet source and ring to vdd
     via1 $xs $yp
     v m2 $xs $yp 43.6
     via1 [expr {$x - 0.4}] [expr {$yB + 5.595}]
-    # input
+    # bring out the input
     v m1 $x [pady $n top] [pady $p bottom] 0.23
     h m1 40.5 $x [expr {$x + 0.7}] 0.23
     via1 [expr {$x + 0.7}] 40.5
@@ -575,7 +573,7 @@ foreach {n p x} $inverters preset {preset0 preset1 preset2 half} yt {37.3 36.7 3
 h m2 43.6 -$xvdd [expr {2.5 + 0.24}]
 via2 -$xvdd 43.6
 
-# Bank switches: left plates on even columns, right plates on odd
+# Wire bank switches
 foreach {mk ya yb} {MKF -5.655 6.255 MK4 7.545 19.3 MK3 20.7 26.055} {
     foreach s {-1 1} {
         rect m3 [expr {$s * 5.275}] $ya [expr {$s * 4.5}] $yb
@@ -592,11 +590,12 @@ foreach mk {MKF MK4} {
     via2 -4.9 [expr {$y + 0.5}]
     via2 4.9 [expr {$y - 0.5}]
 }
-# C3 plate ends above the C4 row, so its right strap steps up
+# step C3 right strap up
+# The C3 plate must stay 1.34 um from the C4 row's MIM, so it ends above that row.
 via2 -4.9 20.9
 v m2 4.9 19.9 20.9
 via2 4.9 20.9
-# C0 straight from the inner plate
+# connect C0 from the inner plate
 foreach s {-1 1} {
     rect m3 [expr {$s * 5.275}] 31.3 [expr {$s * 4.6}] 31.9
     via2 [expr {$s * 4.9}] 31.6
@@ -605,7 +604,7 @@ via1 [col MK0 0] 31.6
 via1 [col MK0 1] 31.6
 h m2 31.6 -4.9 [col MK0 0]
 h m2 31.6 [col MK0 1] 4.9
-# C1 on metal2 under C0
+# run C1 under C0
 foreach s {-1 1} {
     via2 [expr {$s * 12.45}] 28.4
 }
@@ -613,7 +612,7 @@ via1 [col MK1 0] 28.4
 via1 [col MK1 1] 28.4
 h m2 28.4 -12.45 [col MK1 0]
 h m2 28.4 [col MK1 1] 12.45
-# C2 between the top two rows
+# run C2 between the top rows
 foreach s {-1 1} {
     via2 [expr {$s * 22.1}] 28.4
     v m2 [expr {$s * 22.1}] 26.7 28.4
@@ -626,7 +625,7 @@ v m2 -2.6 25.1 26.7
 h m2 24.1 [col MK2 1] 2.6
 v m2 2.6 24.1 26.7
 
-# Bank switch gates down to the bottom edge
+# Route bank switch gates
 foreach {mk xg name} {MK0 -2.0 cap0 MK1 -1.2 cap1 MK2 -0.4 cap2} {
     gate $mk top $xg $xg
     set yv [gatevia $mk top $xg]
@@ -649,7 +648,7 @@ via1 $xl -0.2
 h m2 -0.2 -$xvdd $xl
 via2 -$xvdd -0.2
 
-# Bank switch guard rings to vss
+# Tie bank switch rings to vss
 foreach mk {MKF MK4 MK3 MK2 MK1 MK0} {
     lassign $::dev($mk) x y w
     h m1 [expr {$y - $w / 2.0 - 0.785}] $x 2.4 0.23
@@ -658,7 +657,7 @@ v m1 2.4 -6.9 [expr {31.6 - 0.25 - 0.785}] 0.3
 h m1 -6.9 2.4 $xvss 0.3
 via12 $xvss -6.9
 
-# Unused contacts of single finger devices
+# Grow unused gate contacts
 foreach {name side} {M2n bottom M2p bottom MEB bottom M1pa bottom M1pb bottom \
     M1na top M1nb top MK0 bottom MK1 bottom MK2 bottom} {
     padfill $name $side
@@ -668,7 +667,7 @@ foreach {n p x} $inverters {
     padfill $p top
 }
 
-# Write
+# Write GDS
 select top cell
 file mkdir build/layout
 gds write build/layout/ctle.gds

@@ -103,6 +103,7 @@ A single bench runs at one corner with `signoff sim signoff/slice.toml BENCH --c
 | `cells/` | xschem leaf cells, one block a sheet, with symbols; the demux's parts under `cells/demux/` |
 | `spice/` | hand-written levels above the leaves (`dq_slice`, `strobe_path`, `lane`, the clock load of one slice) |
 | `channel/` | board, package and pin models and their generator |
+| `layout/` | Magic script that draws the CTLE from the kit's device cells, and the script of its picture |
 | `benches/` | ngspice decks; `benches/model/` for the model's block parameters, `benches/crossed/` for the crossed corners, `benches/trim/` for the trim bench's search driver |
 | `rtl/` | SystemVerilog of the byte logic |
 | `tb/` | cocotb bench of the logic around the model, its training entry point, the Icarus reset test |

@@ -1,0 +1,64 @@
+# CTLE layout
+
+## Design
+
+`layout/ctle.tcl` draws the CTLE in Magic. It places the kit's own device cells (`magic::gencell_makecell` on the sky130 device procedures, guard ring included) and wires them with boxes and vias that the script paints. `make layout` runs it in batch and writes `build/layout/ctle.gds`, and `make plots-layout` draws `doc/plots/ctle_layout.png` from that file with KLayout. Each transistor of the sheet netlist is one kit cell with the sheet's fingers, each finger W/nf wide, except the input devices (m = 2), which are two cells each. Parallel resistor legs share one kit cell, and every MIM unit is a cell of its own.
+
+## Floorplan
+
+The p half (the pad-side input M1p with sp, tp and outn) lies left of the centre line and the n half is its mirror image on the right. Rows run from the top as below. Each row of NMOS and resistors has its guard ring bottoms on one line, where a metal1 rail ties them to vss, and the rails end on metal3 vss trunks at both edges. The PMOS n-well rings sit under the vdd rail at the top, which ends on metal3 vdd trunks outside the vss trunks.
+
+| Row | Left | Centre | Right | Why |
+|---|---|---|---|---|
+| PMOS sources | MPn | MPB | MPp | one metal1 strip over the top contacts and one over the bottom contacts join all three pb gates |
+| Loads | M2n, R1n, R2n | MNB | R2p, R1p, M2p | the outputs run on metal3 trunks at x = ±4.5 µm through the load row down to the quad |
+| Input | RFp | quad M1p M1n M1n M1p (ABBA) | RFn | the pair shares one centroid, and each source leaves the quad to its own fixed degeneration |
+| Tails | MTp, MEp | MEB | MEn, MTn | one metal1 strip over the ME and MEB top contacts carries en |
+| Chains | RMca, RSca0, RSca1, RSca2 | cm | RMcb, RScb0, RScb1, RScb2 | tp and tn sit at the outer ends, cm in the middle |
+| Switches | MBca0, MBca1, MBca2 | four control inverters | MH, MBcb0, MBcb1, MBcb2 | each bypass switch sits under its resistor group |
+| MIM bank | 47 units | MKF, MK4, MK3, MK2, MK1, MK0 | 47 units | the two halves mirror, so tp and tn see the same bank wiring |
+
+The two chains are not mirror images because the sheet's chains are not. The ca chain runs from tp to cm and the cb chain from cm to tn, so the left row starts with its 8-unit group at tp and the right row starts with its 8-unit group at cm. The half switch MH sits under RMcb, and tn reaches it on a metal2 track below the switch row.
+
+The bank has six rows of eight MIM units on each side, turned a quarter so that each unit's bottom plate contact lies below its plate. From the bottom, two rows hold CF, two C4, one C3, and the top row holds C0, C1 and C2 from the centre outward. A metal4 line joins the top plates of each row to a metal4 bus at the outer edge, tp at x = −40.8 µm and tn at x = +40.8 µm, which runs up to the chains and the fixed degeneration. The bottom plates of a group share one metal3 plate along the row and reach their switch in the centre column on metal3 (CF, C4, C3, C0) or on metal2 under the plates (C1, C2). The paths of k<i>p and k<i>n are mirror images. The switch gates leave the bank on metal3 at its bottom edge, where cap0 to cap4 are labelled.
+
+## Ports
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| dq, vref | metal2 | lines over the quad at x = 0 |
+| outp, outn | metal3 | trunks at x = ±4.5, y = 82 |
+| preset0, preset1, preset2, half | metal2 | inverter inputs at y = 40.5 |
+| cap0 to cap4 | metal3 | bottom edge, y = −7 |
+| nbias | metal3 | x = 2.6, y = 71 |
+| en | metal3 | x = −12.9, y = 66 |
+| vdd, vss | metal3 | left trunks at the bottom edge |
+
+The ports are labelled where their nets run, not on the block edge.
+
+## Problems met on the way
+
+The first sign-off run of the drawn group (`signoff run signoff/ctle.toml --only drawn`) matched the schematic at once and failed DRC on the following rules.
+
+| Rule | What was wrong | Fix |
+|---|---|---|
+| difftap.3, licon.2, li.3 | the guard rings of the stacked bank switches MK3, MK2 and MK1 were 0.33 and 0.43 µm apart | the switches were restacked at least 0.63 µm apart |
+| capm.2b, capm.11 | in the top bank row the plates of C0, C1 and C2 were 0.55 µm apart, under the 1.2 µm between bottom plates and the 1.34 µm from a MIM to unrelated metal3 | plates of two groups are now 1.4 µm apart, and the C3 connection stays inside its own row |
+| m1.6 | the unused poly contact of each single-finger kit cell carries 0.067 µm² of metal1 | the script grows it to 0.087 µm² |
+| m2.2 | a via2 beside a via1 on a metal2 strap left a 0.05 µm notch | straps are 0.38 µm wide and cover the via pads |
+| m3.6 | the metal3 islands of stacked vias had 0.144 µm² | via3 got a 0.5 µm metal3 pad |
+
+Two later steps each met one more rule. The MKF gate via sat 0.13 µm from its strap (m2.2) and moved down, and the metal1 stubs that tie the bank switch rings to vss first started at the ring's corner and left a gap (m1.2).
+
+## Results
+
+DRC, LVS and extraction come from `signoff run signoff/ctle.toml --only drawn` on the committed script.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS | match |
+| Area (ctle.area_um2) | 8727.1 µm² |
+| Wiring capacitance (ctle.wiring_fF) | 669.3 fF |
+
+The extracted wiring puts 102.6 fF on tp and 115.0 fF on tn. The bank's share is equal on both, and the difference is MH, MBcb2 and RScb2, which the sheet hangs on tn alone.
