@@ -101,6 +101,7 @@ test: deps all
 
 signoff: all
 	signoff run signoff/slice.toml
+	signoff run signoff/ctle.toml
 
 clean:
 	rm -rf build
