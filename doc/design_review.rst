@@ -240,17 +240,19 @@ specification and the plan. The plan was fixed where the case held, and no limit
        demux as 411 flat transistors.
      - medium
      - The sheets are the sources and the generators are gone. ``bias``, ``pad_esd``, ``replica``,
-       ``slicer`` and ``demux`` are redrawn with wires, the demux and the replica from small sheets of their
-       repeated parts. The other sheets
-       keep their labelled form until they are redrawn (listed).
+       ``slicer``, ``demux``, ``ctle``, ``term``, ``wdrv`` and ``strobe_rx`` are redrawn with wires, the
+       demux and the replica from small sheets of their repeated parts. ``dfe_sel``, ``clk_buf`` and
+       ``strobe_dly`` keep their labelled form until they are redrawn (listed).
      - Reading the sheets; the demux netlist was compared with the flat one as a graph and matches, plus the
-       ``wclk_q`` buffer.
+       ``wclk_q`` buffer. The netlists of ``ctle``, ``term``, ``wdrv`` and ``strobe_rx`` were compared line by
+       line, sorted, with those of their labelled sheets, and hold the same devices on the same nets.
    * - T11
      - With the pad at VDDQ the CTLE's input device has 0.06 to 0.11 V from drain to source against 0.12 to
        0.23 V needed, so the top level is compressed.
      - medium
-     - Repaired before the CTLE is drawn.
-     - Not repaired yet (listed as ``ctle_headroom``). A repair with PMOS current sources, L=0.25 inputs and
-       a lighter fixed degeneration held both input devices saturated at typical, slow and fast (22.9 to
-       36.1 mV of margin, ``ctle`` bench), but its operating point at fast did not converge within the
-       bench's time, so it was held back.
+     - PMOS current sources carry most of the tail current, the input devices are narrow with L=0.25, and
+       the fixed degeneration is 250 Ω. The bench solves its operating point by source stepping.
+     - ``ctle`` bench (ctle_input_saturation, own row) at every corner: 31.5, 23.5 and 35.6 mV of margin on
+       the schematic, and the lane and model at every corner on the repaired CTLE. Two crossings with ff
+       transistors and high passives still miss (listed). Notes CTLE input headroom and CTLE fast operating
+       point.
