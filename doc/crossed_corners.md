@@ -79,7 +79,7 @@ The rows with a specification name take their limits from the locked limits file
 | replica_calibration | `tune.calibration_fail` | 0 | replica function |
 | bias_wake | `bias.wake_ns` | ≤ 30 ns | bias budget |
 
-The CTLE bench prints the input pair's saturation margin only with the pads at the two ends of the swing (`ctle.sat_margin_mv`, a row of `signoff/slice.toml` and no row here), so `benches/crossed/ctle_saturation.sp` sweeps the pad from 0.72 V to VDDQ at each preset (and at presets 0 and 7 in half mode) and prints the least drain-source voltage above the saturation voltage of both input devices. The strobe rows read `benches/crossed/strobe.sp`, a copy of the strobe path testbench whose gating check starts after the enable flops have been clocked (see Failures). The demux_wclk_q row was added after the demux runs at `slow_cold`, `fast_hot_low` and `slow_fets_fast_passives_cold`, so there its figure is read from the same run logs and was not judged by the command.
+The CTLE headroom bench prints the input pair's saturation margin only with the pads at the two ends of the swing (`ctle_headroom.sat_margin_mv`, a row of `signoff/slice.toml` and no row here), so `benches/crossed/ctle_saturation.sp` sweeps the pad from 0.72 V to VDDQ at each preset (and at presets 0 and 7 in half mode) and prints the least drain-source voltage above the saturation voltage of both input devices. The strobe rows read `benches/crossed/strobe.sp`, a copy of the strobe path testbench whose gating check starts after the enable flops have been clocked (see Failures). The demux_wclk_q row was added after the demux runs at `slow_cold`, `fast_hot_low` and `slow_fets_fast_passives_cold`, so there its figure is read from the same run logs and was not judged by the command.
 
 ## Results
 

@@ -27,7 +27,7 @@ In a netlist copy made while sizing this change (fixed degeneration of 190 Ω, r
 
 ## Results
 
-CTLE bench, schematic, `signoff sim signoff/slice.toml ctle` (runs 07:44 to 08:16 UTC). At fast neither version of the bench finished within the 30 minutes that a run may take, because each operating point at ff and −20 °C needs gmin stepping over the 32 slicers (9 minutes for the first version's first operating point, 20 minutes with the held copies). The fast column therefore takes the margins from the first operating point of the current bench and the common mode, boosts and gains from the first version's run, which printed them before it was stopped. A later fast run with source stepping in place of gmin stepping ended in about 4 minutes and gave the same fast figures (CTLE fast operating point note). The new row `ctle_input_saturation` reads `ctle.sat_margin_mv`, the least margin of both input devices at all eight presets, taken from copies of the CTLE with every pad held at VDDQ and at 0.72 V in the bench's first operating point. An earlier version of the bench, which moved the eight loaded lanes' pads and solved two more operating points, gave 36.2 mV at typical and 27.6 mV at slow, since the copies leave the slicers out.
+CTLE bench, schematic, `signoff sim signoff/slice.toml ctle` (runs 07:44 to 08:16 UTC). At fast neither version of the bench finished within the 30 minutes that a run may take, because each operating point at ff and −20 °C needs gmin stepping over the 32 slicers (9 minutes for the first version's first operating point, 20 minutes with the held copies). The fast column therefore takes the margins from the first operating point of the current bench and the common mode, boosts and gains from the first version's run, which printed them before it was stopped. A later fast run with source stepping in place of gmin stepping ended in about 4 minutes and gave the same fast figures (CTLE fast operating point note). The new row `ctle_input_saturation` reads `ctle.sat_margin_mv` (now `ctle_headroom.sat_margin_mv`, a bench of its own), the least margin of both input devices at all eight presets, taken from copies of the CTLE with every pad held at VDDQ and at 0.72 V in the bench's first operating point. An earlier version of the bench, which moved the eight loaded lanes' pads and solved two more operating points, gave 36.2 mV at typical and 27.6 mV at slow, since the copies leave the slicers out.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
