@@ -62,3 +62,21 @@ DRC, LVS and extraction come from `signoff run signoff/ctle.toml --only drawn` o
 | Wiring capacitance (ctle.wiring_fF) | 669.3 fF |
 
 The extracted wiring puts 102.6 fF on tp and 115.0 fF on tn. The bank's share is equal on both, and the difference is MH, MBcb2 and RScb2, which the sheet hangs on tn alone.
+
+### CTLE bench on the extracted netlist
+
+`signoff sim signoff/ctle.toml ctle --corner typical` on the extracted netlist stops after the operating point with "no such device or model name m.xtop0.xctle.xm1p…". The bench reads the input devices' saturation voltage through `@m.…xm1p…[vdsat]`, and the extracted netlist numbers its devices instead of keeping the sheet's names, so that run gives no figure (run folder `/work/runs/ctlelayout/sim-typ`). The extracted figures below therefore come from a copy of the deck that signoff generated for the corner, with the saturation block (the `let top`, `let bottom` and `sat_margin` lines) removed, run by ngspice in the run folders `/work/runs/ctlelayout/scratch-typ` and `scratch-slow` only. The schematic figures come from `signoff sim signoff/ctle.toml ctle --corner X --schematic` (`/work/runs/ctlelayout/sim-typ-sch`, `sim-slow-sch`, `sim-fast-sch`).
+
+| Figure | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic |
+|---|---|---|---|---|---|
+| boost, lowest preset (boost_min_db) | 0.614 dB | 0.571 dB | 0.892 dB | 0.840 dB | 0.451 dB |
+| boost, highest preset (boost_max_db) | 7.446 dB | 7.694 dB | 6.655 dB | 6.797 dB | 7.397 dB |
+| DC gain, lowest preset (dc_gain_max) | 0.868 | 0.881 | 0.877 | 0.881 | 0.855 |
+| DC gain, highest preset (dc_gain_min) | 0.426 | 0.424 | 0.486 | 0.482 | 0.411 |
+| output common mode (out_cm_v) | 1.220 V | 1.213 V | 1.168 V | 1.164 V | 1.288 V |
+| saturation margin (sat_margin_mv) | 31.5 mV | not measured | 23.5 mV | not measured | 35.6 mV |
+| power_mw | 6.32 | 3.52 | 2.96 | 2.98 | 13.99 |
+
+The extracted fast run did not finish its operating point in the time it was given (see below).
+
+At slow both netlists draw the same power, and the layout lowers the lowest preset's boost by 0.05 dB and raises the highest preset's by 0.14 dB. At typical the power differs because the bench's 32 slicers, held in evaluation with equal inputs, settle in a different state in the two operating points. In the schematic run they draw 2.8 mW more a lane, about 0.4 mA for each slicer, and that state also moves the CTLE's figures a little. The CTLE itself draws 1.750 mA (schematic) and 1.738 mA (extracted) in a one-lane operating point copied from the same deck (`/work/runs/ctlelayout/opcheck`). With the deck's nodesets on two lanes (presets 0 and 7) both netlists settle in the same state, and there the lowest preset gives 0.643 and 0.571 dB and the highest 7.528 and 7.694 dB (schematic, extracted). At typical the layout thus lowers the lowest preset's boost by about 0.07 dB and raises the highest preset's by about 0.17 dB.
