@@ -642,11 +642,15 @@ foreach {mk xg name} {MK3 0.4 cap3 MK4 1.2 cap4} {
     v m3 $xg -7.5 $yv 0.4
     port $name m3 $xg -7.0
 }
+# take MKF gate to vdd below the bank
 set xl [expr {-[ringx MKF] - 0.6}]
 gatelink MKF $xl
-via1 $xl -0.2
-h m2 -0.2 -$xvdd $xl
-via2 -$xvdd -0.2
+h m1 -0.2 -3.2 $xl 0.23
+via12 -3.2 -0.2
+v m3 -3.2 -7.2 -0.2 0.4
+via2 -3.2 -7.2
+h m2 -7.2 -$xvdd -3.2
+via2 -$xvdd -7.2
 
 # Tie bank switch rings to vss
 foreach mk {MKF MK4 MK3 MK2 MK1 MK0} {
