@@ -2,7 +2,7 @@
 
 ## Design
 
-`layout/ctle.tcl` draws the CTLE in Magic. It places the kit's own device cells (`magic::gencell_makecell` on the sky130 device procedures, guard ring included) and wires them with boxes and vias that the script paints. `make layout` runs it in batch and writes `build/layout/ctle.gds`, and `make plots-layout` draws `doc/plots/ctle_layout.png` from that file with KLayout. Each transistor of the sheet netlist is one kit cell with the sheet's fingers, each finger W/nf wide, except the input devices (m = 2), which are two cells each. Parallel resistor legs share one kit cell, and every MIM unit is a cell of its own.
+`layout/ctle.tcl` draws the CTLE in Magic. It places the kit's own device cells (`magic::gencell_makecell` on the sky130 device procedures, guard ring included) and wires them with boxes and vias that the script paints. You rebuild `build/layout/ctle.gds` with `make layout`, which runs the script in batch, and you redraw `doc/plots/ctle_layout.png` from that file with `make plots-layout`, which uses KLayout. Each transistor of the sheet netlist is one kit cell with the sheet's fingers, each finger W/nf wide, except the input devices (m = 2), which are two cells each. Parallel resistor legs share one kit cell, and every MIM unit is a cell of its own.
 
 ## Floorplan
 
@@ -48,7 +48,7 @@ The first sign-off run of the drawn group (`signoff run signoff/ctle.toml --only
 | m2.2 | a via2 beside a via1 on a metal2 strap left a 0.05 µm notch | straps are 0.38 µm wide and cover the via pads |
 | m3.6 | the metal3 islands of stacked vias had 0.144 µm² | via3 got a 0.5 µm metal3 pad |
 
-Two later steps each met one more rule. The MKF gate via sat 0.13 µm from its strap (m2.2) and moved down, and the metal1 stubs that tie the bank switch rings to vss first started at the ring's corner and left a gap (m1.2).
+Two later steps each met one more rule. The MKF gate via sat 0.13 µm from its strap (m2.2) and moved down, and the metal1 stubs that tie the bank switch rings to vss first started at the ring's corner and left a gap (m1.2). The extracted netlist then showed kfp with 3.0 fF more than kfn, because the MKF gate's vdd wire ran on metal2 between the two CF rows of the left half. That wire now runs below the bank, and the two nodes differ by 0.6 fF.
 
 ## Results
 
@@ -59,13 +59,13 @@ DRC, LVS and extraction come from `signoff run signoff/ctle.toml --only drawn` o
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS | match |
 | Area (ctle.area_um2) | 8727.1 µm² |
-| Wiring capacitance (ctle.wiring_fF) | 669.3 fF |
+| Wiring capacitance (ctle.wiring_fF) | 667.5 fF |
 
-The extracted wiring puts 102.6 fF on tp and 115.0 fF on tn. The bank's share is equal on both, and the difference is MH, MBcb2 and RScb2, which the sheet hangs on tn alone.
+In the extracted netlist (`build/extracted/ctle.spice`) the wiring capacitance adds up to 102.5 fF on tp and 115.0 fF on tn. The bank's share is equal on both, and the difference is MH, MBcb2 and RScb2, which the sheet hangs on tn alone. Each pair k<i>p and k<i>n differs by 0.6 fF or less, sp and sn by 0.2 fF, and outp and outn by 0.2 fF.
 
 ### CTLE bench on the extracted netlist
 
-`signoff sim signoff/ctle.toml ctle --corner typical` on the extracted netlist stops after the operating point with "no such device or model name m.xtop0.xctle.xm1p…". The bench reads the input devices' saturation voltage through `@m.…xm1p…[vdsat]`, and the extracted netlist numbers its devices instead of keeping the sheet's names, so that run gives no figure (run folder `/work/runs/ctlelayout/sim-typ`). The extracted figures below therefore come from a copy of the deck that signoff generated for the corner, with the saturation block (the `let top`, `let bottom` and `sat_margin` lines) removed, run by ngspice in the run folders `/work/runs/ctlelayout/scratch-typ`, `scratch-slow` and `scratch-fast` only. The schematic figures come from `signoff sim signoff/ctle.toml ctle --corner X --schematic` (`/work/runs/ctlelayout/sim-typ-sch`, `sim-slow-sch`, `sim-fast-sch`).
+`signoff sim signoff/ctle.toml ctle --corner typical` on the extracted netlist stops after the operating point with "no such device or model name m.xtop0.xctle.xm1p…". The bench reads the input devices' saturation voltage through `@m.…xm1p…[vdsat]`, and the extracted netlist numbers its devices instead of keeping the sheet's names, so that run gives no figure (run folder `/work/runs/ctlelayout/sim-typical`). The extracted figures below therefore come from a copy of the deck that signoff generated for the corner, with the saturation block (the `let top`, `let bottom` and `sat_margin` lines) removed, run by ngspice in the run folders `/work/runs/ctlelayout/scratch-typ`, `scratch-slow` and `scratch-fast` only. The schematic figures come from `signoff sim signoff/ctle.toml ctle --corner X --schematic` (`/work/runs/ctlelayout/sim-typ-sch`, `sim-slow-sch`, `sim-fast-sch`).
 
 | Figure | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|
