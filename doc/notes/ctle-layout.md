@@ -69,14 +69,14 @@ In the extracted netlist (`build/extracted/ctle.spice`) the wiring capacitance a
 
 | Figure | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|
-| boost, lowest preset (boost_min_db) | 0.614 dB | 0.571 dB | 0.892 dB | 0.840 dB | 0.451 dB | 0.401 dB |
-| boost, highest preset (boost_max_db) | 7.446 dB | 7.694 dB | 6.655 dB | 6.797 dB | 7.397 dB | 7.722 dB |
+| boost, lowest preset (boost_min_db) | 0.614 dB | 0.571 dB | 0.892 dB | 0.839 dB | 0.451 dB | 0.400 dB |
+| boost, highest preset (boost_max_db) | 7.446 dB | 7.693 dB | 6.655 dB | 6.796 dB | 7.397 dB | 7.720 dB |
 | DC gain, lowest preset (dc_gain_max) | 0.868 | 0.881 | 0.877 | 0.881 | 0.855 | 0.879 |
 | DC gain, highest preset (dc_gain_min) | 0.426 | 0.424 | 0.486 | 0.482 | 0.411 | 0.411 |
 | output common mode (out_cm_v) | 1.220 V | 1.213 V | 1.168 V | 1.164 V | 1.288 V | 1.279 V |
 | saturation margin (sat_margin_mv) | 31.5 mV | not measured | 23.5 mV | not measured | 35.6 mV | not measured |
 | power_mw | 6.32 | 3.52 | 2.96 | 2.98 | 13.99 | 14.00 |
 
-At slow and fast both netlists draw the same power. There the layout lowers the lowest preset's boost by 0.05 dB at both corners and raises the highest preset's by 0.14 dB at slow and 0.32 dB at fast. The lowest preset's DC gain rises by up to 2.8 % (fast), which wire capacitance cannot do. The extracted netlist lists every finger as a device of its own, and the models bias the two forms differently. In a one-lane operating point at typical (`/work/runs/ctlelayout/opcheck`) the tail's 21 single fingers carry 424 µA where the sheet's one 21-finger device carries 444 µA from the same nbias, and the input units' gm is 1.5 % lower. Whether this accounts for the gain was not traced further. At typical the power differs because the bench's 32 slicers, held in evaluation with equal inputs, settle in a different state in the two operating points. In the schematic run they draw 2.8 mW more a lane, about 0.4 mA for each slicer, and that state also moves the CTLE's figures a little. The CTLE itself draws 1.750 mA (schematic) and 1.738 mA (extracted) in a one-lane operating point copied from the same deck (`/work/runs/ctlelayout/opcheck`). With the deck's nodesets on two lanes (presets 0 and 7) both netlists settle in the same state, and there the lowest preset gives 0.643 and 0.571 dB and the highest 7.528 and 7.694 dB (schematic, extracted). At typical the layout thus lowers the lowest preset's boost by about 0.07 dB and raises the highest preset's by about 0.17 dB.
+At slow and fast both netlists draw the same power. There the layout lowers the lowest preset's boost by 0.05 dB at both corners and raises the highest preset's by 0.14 dB at slow and 0.32 dB at fast. The lowest preset's DC gain rises by up to 2.8 % (fast), which wire capacitance cannot do. The extracted netlist lists every finger as a device of its own, and the models bias the two forms differently. In a one-lane operating point at typical (`/work/runs/ctlelayout/opcheck`) the tail's 21 single fingers carry 424 µA where the sheet's one 21-finger device carries 444 µA from the same nbias, and the input units' gm is 1.5 % lower. Whether this accounts for the gain was not traced further. At typical the power differs because the bench's 32 slicers, held in evaluation with equal inputs, settle in a different state in the two operating points. In the schematic run they draw 2.8 mW more a lane, about 0.4 mA for each slicer, and that state also moves the CTLE's figures a little. The CTLE itself draws 1.750 mA (schematic) and 1.738 mA (extracted) in a one-lane operating point copied from the same deck (`/work/runs/ctlelayout/opcheck`). With the deck's nodesets on two lanes (presets 0 and 7) both netlists settle in the same state, and there the lowest preset gives 0.643 and 0.571 dB and the highest 7.528 and 7.693 dB (schematic, extracted). At typical the layout thus lowers the lowest preset's boost by about 0.07 dB and raises the highest preset's by about 0.16 dB.
 
-The row ctle_boost_lowest (at most 1 dB) is met with the extracted netlist at all three corners, with 0.571, 0.840 and 0.401 dB, but only in these copies of the deck. The bench itself cannot run on the extracted netlist until its saturation margin stops naming devices.
+The row ctle_boost_lowest (at most 1 dB) is met with the extracted netlist at all three corners, with 0.571, 0.839 and 0.400 dB, but only in these copies of the deck. The bench itself cannot run on the extracted netlist until its saturation margin stops naming devices.
