@@ -65,18 +65,56 @@ In the extracted netlist (`build/extracted/ctle.spice`) the wiring capacitance a
 
 ### CTLE bench on the extracted netlist
 
-`signoff sim signoff/ctle.toml ctle --corner typical` on the extracted netlist stops after the operating point with "no such device or model name m.xtop0.xctle.xm1p…". The bench reads the input devices' saturation voltage through `@m.…xm1p…[vdsat]`, and the extracted netlist numbers its devices instead of keeping the sheet's names, so that run gives no figure (run folder `/work/runs/ctlelayout/sim-typical`). The extracted figures below therefore come from a copy of the deck that signoff generated for the corner, with the saturation block (the `let top`, `let bottom` and `sat_margin` lines) removed, run by ngspice in the run folders `/work/runs/ctlelayout/scratch-typ`, `scratch-slow` and `scratch-fast` only. The schematic figures come from `signoff sim signoff/ctle.toml ctle --corner X --schematic` (`/work/runs/ctlelayout/sim-typ-sch`, `sim-slow-sch`, `sim-fast-sch`).
+At first the `ctle` bench stopped on the extracted netlist after its operating point, with "no such device or model name m.xtop0.xctle.xm1p…". It read the input devices' saturation voltage through `@m.…xm1p…[vdsat]`, and the extracted netlist numbers its devices instead of keeping the sheet's names. The saturation margin now has a bench of its own, `ctle_headroom`, which reads the saturation voltage from copies of one input unit whose terminals follow the CTLE's nodes, and those keep their names. The CTLE configuration's own bench, `benches/ctle_alone.sp`, loads each CTLE with the input side of four slicers drawn from kit devices, because a row on a deck with an undrawn cell in it is judged on the schematic only. With the whole slicers in their place (the `ctle` bench of the slice configuration) the lowest preset's boost at typical differs by less than 0.001 dB on the schematic.
 
-| Figure | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
-|---|---|---|---|---|---|---|
-| boost, lowest preset (boost_min_db) | 0.614 dB | 0.571 dB | 0.892 dB | 0.839 dB | 0.451 dB | 0.400 dB |
-| boost, highest preset (boost_max_db) | 7.446 dB | 7.693 dB | 6.655 dB | 6.796 dB | 7.397 dB | 7.720 dB |
-| DC gain, lowest preset (dc_gain_max) | 0.868 | 0.881 | 0.877 | 0.881 | 0.855 | 0.879 |
-| DC gain, highest preset (dc_gain_min) | 0.426 | 0.424 | 0.486 | 0.482 | 0.411 | 0.411 |
-| output common mode (out_cm_v) | 1.220 V | 1.213 V | 1.168 V | 1.164 V | 1.288 V | 1.279 V |
-| saturation margin (sat_margin_mv) | 31.5 mV | not measured | 23.5 mV | not measured | 35.6 mV | not measured |
-| power_mw | 6.32 | 3.52 | 2.96 | 2.98 | 13.99 | 14.00 |
+The figures below compare `signoff sim signoff/ctle.toml ctle --corner X --schematic` with the same run on the extracted netlist (run folders `lead/alone-typ--schematic`, `lead/alone-typ` and their slow and fast twins). Each cell reads schematic → extracted. The AC sweep ends at 2 GHz, so a peak at 2000 MHz lies at or beyond the sweep's end. A dash means that the gain never rises 1 dB above its DC value.
 
-At slow and fast both netlists draw the same power. There the layout lowers the lowest preset's boost by 0.05 dB at both corners and raises the highest preset's by 0.14 dB at slow and 0.32 dB at fast. The lowest preset's DC gain rises by up to 2.8 % (fast), which wire capacitance cannot do. The extracted netlist lists every finger as a device of its own, and the models bias the two forms differently. In a one-lane operating point at typical (`/work/runs/ctlelayout/opcheck`) the tail's 21 single fingers carry 424 µA where the sheet's one 21-finger device carries 444 µA from the same nbias, and the input units' gm is 1.5 % lower. Whether this accounts for the gain was not traced further. At typical the power differs because the bench's 32 slicers, held in evaluation with equal inputs, settle in a different state in the two operating points. In the schematic run they draw 2.8 mW more a lane, about 0.4 mA for each slicer, and that state also moves the CTLE's figures a little. The CTLE itself draws 1.750 mA (schematic) and 1.738 mA (extracted) in a one-lane operating point copied from the same deck (`/work/runs/ctlelayout/opcheck`). With the deck's nodesets on two lanes (presets 0 and 7) both netlists settle in the same state, and there the lowest preset gives 0.643 and 0.571 dB and the highest 7.528 and 7.693 dB (schematic, extracted). At typical the layout thus lowers the lowest preset's boost by about 0.07 dB and raises the highest preset's by about 0.16 dB.
+typical
 
-The row ctle_boost_lowest (at most 1 dB) is met with the extracted netlist at all three corners, with 0.571, 0.839 and 0.400 dB, but only in these copies of the deck. The bench itself cannot run on the extracted netlist until its saturation margin stops naming devices.
+| Preset | Boost (dB) | Peaking (dB) | Peak (MHz) | First 1 dB rise (MHz) |
+|---|---|---|---|---|
+| 0 | 0.61 → 0.57 | 1.44 → 1.08 | 2000 → 1589 | 1124 → 1291 |
+| 1 | 1.83 → 1.94 | 2.88 → 2.63 | 1866 → 1517 | 526 → 491 |
+| 2 | 3.14 → 3.30 | 4.06 → 3.87 | 1782 → 1416 | 303 → 276 |
+| 3 | 4.16 → 4.38 | 5.06 → 4.92 | 1742 → 1384 | 219 → 200 |
+| 4 | 5.30 → 5.49 | 5.97 → 5.84 | 1589 → 1262 | 155 → 138 |
+| 5 | 6.06 → 6.28 | 6.74 → 6.64 | 1589 → 1262 | 132 → 118 |
+| 6 | 6.83 → 7.05 | 7.45 → 7.36 | 1552 → 1233 | 110 → 98 |
+| 7 | 7.45 → 7.69 | 8.08 → 8.02 | 1589 → 1233 | 98 → 87 |
+
+DC gain 0.868 → 0.881 (lowest preset), 0.426 → 0.424 (highest); common mode 1.220 → 1.213 V; CTLE power 3.09 → 3.13 mW
+
+slow
+
+| Preset | Boost (dB) | Peaking (dB) | Peak (MHz) | First 1 dB rise (MHz) |
+|---|---|---|---|---|
+| 0 | 0.89 → 0.85 | 1.55 → 1.19 | 1663 → 1321 | 873 → 935 |
+| 1 | 2.01 → 2.09 | 2.77 → 2.51 | 1589 → 1291 | 469 → 437 |
+| 2 | 3.14 → 3.27 | 3.79 → 3.59 | 1517 → 1205 | 296 → 263 |
+| 3 | 3.98 → 4.16 | 4.62 → 4.47 | 1482 → 1205 | 224 → 200 |
+| 4 | 4.95 → 5.10 | 5.41 → 5.29 | 1384 → 1099 | 159 → 141 |
+| 5 | 5.56 → 5.75 | 6.03 → 5.94 | 1384 → 1099 | 138 → 123 |
+| 6 | 6.18 → 6.38 | 6.60 → 6.54 | 1352 → 1074 | 118 → 102 |
+| 7 | 6.66 → 6.89 | 7.10 → 7.05 | 1384 → 1074 | 107 → 93 |
+
+DC gain 0.877 → 0.884 (lowest preset), 0.486 → 0.479 (highest); common mode 1.168 → 1.164 V; CTLE power 2.60 → 2.61 mW
+
+fast
+
+| Preset | Boost (dB) | Peaking (dB) | Peak (MHz) | First 1 dB rise (MHz) |
+|---|---|---|---|---|
+| 0 | 0.45 → 0.40 | 1.33 → 1.00 | 2000 → 1824 | 1321 → — |
+| 1 | 1.62 → 1.72 | 2.81 → 2.59 | 2000 → 1702 | 577 → 538 |
+| 2 | 2.93 → 3.10 | 4.02 → 3.85 | 2000 → 1589 | 324 → 296 |
+| 3 | 3.98 → 4.22 | 5.05 → 4.93 | 1954 → 1552 | 229 → 209 |
+| 4 | 5.15 → 5.36 | 5.97 → 5.86 | 1782 → 1416 | 162 → 148 |
+| 5 | 5.95 → 6.19 | 6.77 → 6.70 | 1782 → 1416 | 138 → 123 |
+| 6 | 6.75 → 6.99 | 7.49 → 7.44 | 1742 → 1384 | 115 → 102 |
+| 7 | 7.40 → 7.67 | 8.15 → 8.13 | 1742 → 1384 | 100 → 89 |
+
+DC gain 0.855 → 0.872 (lowest preset), 0.411 → 0.410 (highest); common mode 1.288 → 1.278 V; CTLE power 3.66 → 3.74 mW
+
+
+The wiring adds capacitance on the degeneration nodes and the switch nodes in parallel with the bank, so the first 1 dB rise, which follows the zero, moves down by 7 to 14 % at every preset but the lowest. The outputs' wiring and the drawn junctions lower the output pole, so the peak moves down by about 20 %. Together they raise the boost of presets 1 to 7 by 0.08 to 0.27 dB and lower the peaking above 800 MHz. The lowest preset, whose zero lies near the band edge, loses 0.04 to 0.05 dB of boost. The row ctle_boost_lowest (at most 1 dB) is met on the extracted netlist at every corner: 0.571, 0.846 and 0.396 dB.
+
+The lowest preset's DC gain is up to 2 % higher extracted, which wire capacitance cannot do. The extracted netlist lists every finger as a device of its own, and the models bias the two forms differently. In a one-lane operating point at typical (`ctlelayout/opcheck`) the tail's 21 single fingers carry 424 µA where the sheet's one 21-finger device carries 444 µA from the same nbias, and the input units' gm is 1.5 % lower. Whether this accounts for the gain was not traced further. The input pair's saturation margin is lower extracted too (`ctle_headroom`, run folders `lead/hr-typical`, `lead/hr-slow` and `lead/hr-fast`): 21.5, 15.7 and 23.6 mV at typical, slow and fast, against 31.5, 23.5 and 35.6 mV on the schematic. Its cause was not traced either.
