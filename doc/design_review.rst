@@ -256,3 +256,63 @@ specification and the plan. The plan was fixed where the case held, and no limit
        the schematic, and the lane and model at every corner on the repaired CTLE. Two crossings with ff
        transistors and high passives still miss (listed). Notes CTLE input headroom and CTLE fast operating
        point.
+
+Review of the CTLE repair and layout
+------------------------------------
+
+The repaired CTLE was run in the lane and the model at every corner, then drawn in Magic and put back into
+every deck as its extracted netlist. The findings below came out of those runs. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ``ctle`` bench read the input devices' saturation voltage by their sheet names, which the
+       extracted netlist does not keep, so the bench stopped on the drawn CTLE.
+     - medium
+     - The saturation margin moved to a bench of its own, ``ctle_headroom``, which reads it from copies of
+       one input unit whose terminals follow the CTLE's nodes through voltage followers.
+     - ``ctle_headroom`` (ctle_input_saturation) at every corner on the extracted netlist: 21.5, 15.7 and
+       23.6 mV.
+   * - L2
+     - The CTLE configuration's bench loaded the CTLE with whole slicers, which are not drawn, so its row
+       could be judged on the schematic only.
+     - medium
+     - ``benches/ctle_alone.sp`` loads each CTLE with the input side of four slicers (input pair on its
+       tail in evaluation, common-mode resistors and hold capacitor) from kit devices. On the schematic it
+       gives the same lowest-preset boost as the whole slicers within 0.001 dB.
+     - ``signoff run signoff/ctle.toml``: DRC, LVS and ctle_boost_lowest at every corner on the layout.
+   * - L3
+     - Wiring on the degeneration, switch and output nodes moves the zero and the output pole and adds
+       peaking to the lowest preset first.
+     - medium
+     - The p and n halves mirror about the centre, the input pair is ABBA, and each bank group's switch node
+       runs the same path on both sides. The zero moves down 7 to 14 %, the peak about 20 %, the boost of
+       presets 1 to 7 rises 0.08 to 0.27 dB and the lowest preset's falls 0.04 to 0.05 dB. tp carries
+       12.5 fF less wiring than tn because the sheet hangs MH, MBcb2 and RScb2 on tn alone.
+     - ``ctle`` in both configurations and the lane at every corner on the extracted CTLE. Note CTLE
+       layout.
+   * - L4
+     - Drawn as single fingers, the tail carries 424 µA where the sheet's 21-finger device carries 444 µA,
+       the lowest preset's DC gain is up to 2 % higher and the saturation margin 8 to 12 mV lower.
+     - low
+     - Not traced further. Every row stays met on the extracted netlist.
+     - ``ctle_headroom`` and ``ctle`` on the extracted netlist. Note CTLE layout.
+   * - L5
+     - A metal2 line started one column early shorts one bank group's switch, so that group is always
+       connected and the bank code no longer sets the zero.
+     - medium
+     - Caught by the layout match before any simulation.
+     - Planted fault ``tests/faults/ctle_layout_bank_swap.patch`` in the CTLE configuration (LVS fails).
+   * - L6
+     - At slow the repaired CTLE's step response creeps by about a tenth over its first 20 ns, and the
+       model's 82 ns FFT grid folded that tail back, so the lane stopped in its block measurement.
+     - medium
+     - The grid is at least 328 ns; the model's decay check is unchanged.
+     - ``lane`` and ``model`` at slow. Note Model impulse window at slow.
