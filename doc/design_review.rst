@@ -305,8 +305,8 @@ every deck as its extracted netlist. The findings below came out of those runs. 
      - Not traced further. Every row stays met on the extracted netlist.
      - ``ctle_headroom`` and ``ctle`` on the extracted netlist. Note CTLE layout.
    * - L5
-     - A metal2 line started one column early shorts one bank group's switch, so that group is always
-       connected and the bank code no longer sets the zero.
+     - A metal2 line started one column early shorts one bank group's switch, so that group stays
+       connected whatever the bank code.
      - medium
      - Caught by the layout match before any simulation.
      - Planted fault ``tests/faults/ctle_layout_bank_swap.patch`` in the CTLE configuration (LVS fails).

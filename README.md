@@ -83,7 +83,7 @@ every part of the specification that is not built yet, is listed in `signoff/pen
 ## Getting started
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with its XSPICE code models and `d_cosim`,
-xschem, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. The commands below
+xschem, Magic, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. The commands below
 install the Python packages they import (numpy, scipy, matplotlib, pytest, cocotb) and build everything from
 source first:
 
@@ -108,6 +108,6 @@ A single bench runs at one corner with `signoff sim signoff/slice.toml BENCH --c
 | `rtl/` | SystemVerilog of the byte logic |
 | `tb/` | cocotb bench of the logic around the model, its training entry point, the Icarus reset test |
 | `model/` | the byte model, block measurements, latency and idle exit, long runs, the `model` and `lane` scripts, plots |
-| `signoff/` | `slice.toml`, the locked `slice.limits.toml` and `ctle.limits.toml`, `pending` |
+| `signoff/` | `slice.toml` (the lane and every block), `ctle.toml` (the drawn CTLE alone), the locked `slice.limits.toml` and `ctle.limits.toml`, `pending` |
 | `doc/` | logic guide, design review, crossed corners, design notes, plots |
 | `tests/` | pytest for the measurement and model code, planted faults |
