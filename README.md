@@ -26,40 +26,48 @@ transistor lane then runs on the codes that this training found.
 
 ## Results
 
-The run that made each figure is named beside it. "Lane run" is `signoff sim signoff/slice.toml lane
---corner X` (blocks measured, logic trained on the model, then the transistor lane on the trained codes),
-"model run" the `model` bench of the same configuration, and "CI" `signoff run signoff/slice.toml` inside
-`bash .ci/run`. Schematic figures come from ngspice with the SKY130 models on the schematic netlists. No
-figure comes from a drawn layout yet.
+The run that made each figure is named beside it. "CI" is `signoff run signoff/slice.toml` and `signoff run
+signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit e969fb1 (2026-12-21, 54 minutes). In the slice
+configuration the lane bench measures the blocks, trains the logic on the model and runs the transistor lane on
+the trained codes; the model bench runs the byte model on the parameters measured from the same netlists.
+Figures marked "extracted" come from ngspice on the CTLE that Magic extracted from the drawn layout
+(`layout/ctle.tcl`); "schematic, extracted CTLE" means every other block is on its schematic netlist and the CTLE
+on its extracted one, which is how every deck that includes the CTLE runs. The other schematic figures come from
+ngspice with the SKY130 models on the schematic netlists. The CTLE is the only drawn block.
 
 | Row | Limit | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, lane bench of the CI run of 2026-12-21 on a clean clone (commit 476c92e); words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
-| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, same CI run |
-| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 501.7 mV | 487.8 mV | 483.6 mV | schematic, lane bench of the same CI run |
-| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 1.96 % (511.5 mV) | 0.92 % (492.2 mV) | 2.21 % (494.3 mV) | model against schematic, same CI run |
-| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.16 | 2.80 | 3.60 | schematic, same CI run, over the compared words |
-| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | 23.62 | model with transistor delays, model bench of the same CI run; half speed 46.7, 47.9 and 46.7 ns |
-| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 90 | 80 | 80 | model with transistor settling, model bench of the same CI run; half speed 160 ns at every corner |
-| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | 0 and 0 | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, same CI run |
-| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.636 | 4.727 | 4.426 | schematic, tune bench with the tuning control in d_cosim, same CI run; codes 13, 5 and 24 |
-| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, same CI run; codes 12, 4 and 23 |
-| Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.497 to 4.627 | | | schematic, same CI run, fixed seeds |
-| Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 | | | schematic, same CI run |
-| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, same CI run |
-| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, same CI run |
-| Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, same CI run |
-| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.375 | 4.625 | 3.375 | schematic; typical from the same CI run, which runs the samples at typical only, slow and fast from `signoff sim signoff/slice.toml trim --corner slow,fast --samples 10` on the same commit |
-| Logic flow and the rows of the drawn CTLE | | | | | not built yet, listed in `signoff/pending` |
+| PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, extracted CTLE; lane bench of the CI run; words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
+| Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, extracted CTLE; CI |
+| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 533.5 mV | 527.4 mV | 514.7 mV | schematic, extracted CTLE; lane bench of the CI run |
+| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 0.17 % (532.6 mV) | 0.68 % (530.9 mV) | 1.55 % (506.7 mV) | model against the lane (schematic, extracted CTLE); CI |
+| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.55 | 3.09 | 4.10 | schematic, extracted CTLE; CI, over the compared words |
+| CTLE boost of the lowest preset at 800 MHz (ctle_boost_lowest) | ≤ 1 dB at slow | 0.571 | 0.846 | 0.396 | extracted CTLE; slow from the `ctle` bench of the slice configuration (CTLE with four slicers), typical and fast from the `ctle` bench of the CTLE configuration (four slicer inputs as load), which gives 0.846 at slow as well; CI |
+| CTLE boost of the highest preset at 800 MHz (ctle_boost_highest) | ≥ 6 dB at slow | 7.693 | 6.886 | 7.672 | extracted CTLE; sources as in the row above; CI |
+| CTLE input pair above saturation, pad from 0.72 V to VDDQ (ctle_input_saturation, own row) | ≥ 0 mV | 21.5 | 15.7 | 23.6 | extracted CTLE, `ctle_headroom` bench of the CI run; the schematic gives 31.5, 23.5 and 35.6 mV |
+| CTLE configuration: DRC, LVS, row at every corner, layout fault | 0 errors, match, met, caught | 0 errors, LVS match, 8727.1 µm², 667.5 fF of wiring | | | `signoff run signoff/ctle.toml` in the CI run: SIGNOFF PASS |
+| Read latency at the worst of 16 phases (read_latency, stretch) | ≤ 30 (20) ns | 24.19 | 24.13 | 23.62 | model with transistor delays (extracted CTLE), model bench of the CI run; half speed 46.7, 49.1 and 46.7 ns; the 20 ns stretch is missed |
+| Idle exit to the first error-free word (idle_exit) | ≤ 150 ns | 90 | 80 | 90 | model with transistor settling, model bench of the CI run; half speed 160 ns at every corner |
+| Errors at 1.6 and 0.8 Gb/s (full_speed_*, half_speed_*) | 0 in ≥ 10^6 bits | 0 and 0 | 0 and 0 | 0 and 0 | model estimate with 2 mV rms noise and 10 ps rms jitter, 10^6 bits on each of eight DQs, CI |
+| Tuned replica RC, 100 MHz (replica_rc) | 4.186 to 4.914 ns | 4.636 | 4.727 | 4.426 | schematic, tune bench with the tuning control in d_cosim, CI; codes 13, 5 and 24 |
+| Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, CI; codes 12, 4 and 23 |
+| Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.497 to 4.627 | | | schematic, CI, fixed seeds |
+| Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 | | | schematic, CI |
+| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 13, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, CI |
+| Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, CI |
+| Write driver legs at half VDDQ (write_pullup, write_pulldown) | 30 to 50 Ω | 37.6, 38.0 | 46.1, 47.5 | 31.6, 31.5 | schematic, CI |
+| Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, CI |
+| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.375 | 4.625 | 3.375 | schematic; typical from the CI run, which runs the samples at typical only; slow and fast from `signoff sim signoff/slice.toml trim --corner slow,fast --samples 10` on commit 476c92e, whose slicer and trim bench differ from today's only in names and comments |
+| Logic flow (logic_setup_slack, logic_hold_slack, logic_routed) | | | | | not built yet, listed in `signoff/pending` |
 
 Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
 and ngspice devices are silent in a transient. Error rates from the model are estimates that assume 2 mV rms
-noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at every corner, and its figures
-are the ones that gate.
+noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at the corners where the
+specification holds it (some only at slow or typical, as the rows say), and its figures are the ones that gate.
 
-The eyes below are folded from the slicer input of the typical and slow lane runs made before the slicer DAC
-and the replica banks changed, when the eyes measured 487.8 and 445.1 mV (schematic, every edge after the
-last slip) by `model/plot_eye.py`, which aligns the folded bits on their own. The training trace is
+The eyes below are folded from the slicer input of the typical and slow lane runs made before the slicer DAC,
+the replica banks and the CTLE's input pair changed and before the CTLE was drawn, when the eyes measured 487.8
+and 445.1 mV (schematic CTLE, every edge after the last slip) by `model/plot_eye.py`, which aligns the folded bits on their own. The training trace is
 drawn by `model/plot_training.py` from the typical training that the lane run made. The loss plot is drawn by
 `channel/plot_loss.py` from an ac run of the channel model with pad and DRAM pin.
 
@@ -67,9 +75,15 @@ drawn by `model/plot_training.py` from the typical training that the lane run ma
 ![Eye at the slicer input, slow corner](doc/plots/eye_slow.png)
 ![Training on the model, typical corner](doc/plots/training_typical.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
+![CTLE layout](doc/plots/ctle_layout.png)
 
-The three planted faults (replica bypass select, the slicer's common-mode hold capacitor, the logic's group
-direction) were each caught in the same CI run.
+The four planted faults were each caught in the CI run: the replica bypass select (by replica_rc), the
+slicer's common-mode hold capacitor (by idle_exit) and the logic's group direction (by logic_bench) in the slice
+configuration, and one CTLE bank switch drawn shorted from drain to source (by LVS) in the CTLE configuration.
+
+The CTLE layout below is drawn by `layout/plot.py` from the GDS that `layout/ctle.tcl` writes. What the
+extraction moved, preset by preset (zero, peaking, peak and boost, schematic against extracted), is in the design
+note on the CTLE layout.
 
 `make tune-duty` reruns the tuning bench at typical with the word clock at 49.5 % and 50.5 % duty and both
 comparator thresholds raised by 9.7 mV. Its last recorded run was made with the counter that summed both
