@@ -111,189 +111,30 @@ let dcgain = vector(8)
 
 * gain at 1 MHz and 800 MHz, first 1 dB rise and peak of each preset
 let f = real(frequency)
-let h = v(outp0) - v(outn0)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[0] = b
-let dcgain[0] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 0: boost $&b dB, dc gain $&g"
-echo "boost_p0_db = $&b"
-echo "peaking_p0_db = $&peaking"
-echo "peak_p0_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p0_mhz = $&rise_mhz"
-else
-  echo "preset 0: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp1) - v(outn1)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[1] = b
-let dcgain[1] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 1: boost $&b dB, dc gain $&g"
-echo "boost_p1_db = $&b"
-echo "peaking_p1_db = $&peaking"
-echo "peak_p1_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p1_mhz = $&rise_mhz"
-else
-  echo "preset 1: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp2) - v(outn2)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[2] = b
-let dcgain[2] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 2: boost $&b dB, dc gain $&g"
-echo "boost_p2_db = $&b"
-echo "peaking_p2_db = $&peaking"
-echo "peak_p2_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p2_mhz = $&rise_mhz"
-else
-  echo "preset 2: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp3) - v(outn3)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[3] = b
-let dcgain[3] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 3: boost $&b dB, dc gain $&g"
-echo "boost_p3_db = $&b"
-echo "peaking_p3_db = $&peaking"
-echo "peak_p3_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p3_mhz = $&rise_mhz"
-else
-  echo "preset 3: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp4) - v(outn4)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[4] = b
-let dcgain[4] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 4: boost $&b dB, dc gain $&g"
-echo "boost_p4_db = $&b"
-echo "peaking_p4_db = $&peaking"
-echo "peak_p4_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p4_mhz = $&rise_mhz"
-else
-  echo "preset 4: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp5) - v(outn5)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[5] = b
-let dcgain[5] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 5: boost $&b dB, dc gain $&g"
-echo "boost_p5_db = $&b"
-echo "peaking_p5_db = $&peaking"
-echo "peak_p5_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p5_mhz = $&rise_mhz"
-else
-  echo "preset 5: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp6) - v(outn6)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[6] = b
-let dcgain[6] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 6: boost $&b dB, dc gain $&g"
-echo "boost_p6_db = $&b"
-echo "peaking_p6_db = $&peaking"
-echo "peak_p6_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p6_mhz = $&rise_mhz"
-else
-  echo "preset 6: the gain never rises 1 dB above its DC value"
-end
-let h = v(outp7) - v(outn7)
-meas ac lo find vdb(h) at=1e6
-meas ac hi find vdb(h) at=800e6
-let b = hi - lo
-let g = 10 ^ (lo / 20)
-let boost[7] = b
-let dcgain[7] = g
-let hdb = vdb(h)
-let risen = hdb gt (lo + 1)
-let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
-let top = vecmax(hdb)
-let peaking = top - lo
-let at_top = hdb ge (top - 0.001)
-let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
-echo "preset 7: boost $&b dB, dc gain $&g"
-echo "boost_p7_db = $&b"
-echo "peaking_p7_db = $&peaking"
-echo "peak_p7_mhz = $&peak_mhz"
-if rise_mhz < 1e5
-  echo "rise1db_p7_mhz = $&rise_mhz"
-else
-  echo "preset 7: the gain never rises 1 dB above its DC value"
+foreach p 0 1 2 3 4 5 6 7
+  let h = v(outp{$p}) - v(outn{$p})
+  meas ac lo find vdb(h) at=1e6
+  meas ac hi find vdb(h) at=800e6
+  let b = hi - lo
+  let g = 10 ^ (lo / 20)
+  let boost[$p] = b
+  let dcgain[$p] = g
+  let hdb = vdb(h)
+  let risen = hdb gt (lo + 1)
+  let rise_mhz = vecmin(f * risen + 1e12 * (1 - risen)) / 1e6
+  let top = vecmax(hdb)
+  let peaking = top - lo
+  let at_top = hdb ge (top - 0.001)
+  let peak_mhz = vecmin(f * at_top + 1e12 * (1 - at_top)) / 1e6
+  echo "preset $p: boost $&b dB, dc gain $&g"
+  echo "boost_p{$p}_db = $&b"
+  echo "peaking_p{$p}_db = $&peaking"
+  echo "peak_p{$p}_mhz = $&peak_mhz"
+  if rise_mhz < 1e5
+    echo "rise1db_p{$p}_mhz = $&rise_mhz"
+  else
+    echo "preset $p: the gain never rises 1 dB above its DC value"
+  end
 end
 
 * refuse a sweep that did not fill every preset

@@ -109,42 +109,24 @@ vk0 k0 0 {c0 * vdd}
 op
 
 * least saturation margin of both input devices, every pad at VDDQ, then at 0.72 V
-let top = vector(16)
-let top[0] = v(topn0) - v(xtop0.xctle.sp) - @m.xutop0p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[1] = v(topp0) - v(xtop0.xctle.sn) - @m.xutop0n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[2] = v(topn1) - v(xtop1.xctle.sp) - @m.xutop1p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[3] = v(topp1) - v(xtop1.xctle.sn) - @m.xutop1n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[4] = v(topn2) - v(xtop2.xctle.sp) - @m.xutop2p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[5] = v(topp2) - v(xtop2.xctle.sn) - @m.xutop2n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[6] = v(topn3) - v(xtop3.xctle.sp) - @m.xutop3p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[7] = v(topp3) - v(xtop3.xctle.sn) - @m.xutop3n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[8] = v(topn4) - v(xtop4.xctle.sp) - @m.xutop4p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[9] = v(topp4) - v(xtop4.xctle.sn) - @m.xutop4n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[10] = v(topn5) - v(xtop5.xctle.sp) - @m.xutop5p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[11] = v(topp5) - v(xtop5.xctle.sn) - @m.xutop5n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[12] = v(topn6) - v(xtop6.xctle.sp) - @m.xutop6p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[13] = v(topp6) - v(xtop6.xctle.sn) - @m.xutop6n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[14] = v(topn7) - v(xtop7.xctle.sp) - @m.xutop7p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let top[15] = v(topp7) - v(xtop7.xctle.sn) - @m.xutop7n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom = vector(16)
-let bottom[0] = v(bottomn0) - v(xbot0.xctle.sp) - @m.xubot0p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[1] = v(bottomp0) - v(xbot0.xctle.sn) - @m.xubot0n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[2] = v(bottomn1) - v(xbot1.xctle.sp) - @m.xubot1p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[3] = v(bottomp1) - v(xbot1.xctle.sn) - @m.xubot1n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[4] = v(bottomn2) - v(xbot2.xctle.sp) - @m.xubot2p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[5] = v(bottomp2) - v(xbot2.xctle.sn) - @m.xubot2n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[6] = v(bottomn3) - v(xbot3.xctle.sp) - @m.xubot3p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[7] = v(bottomp3) - v(xbot3.xctle.sn) - @m.xubot3n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[8] = v(bottomn4) - v(xbot4.xctle.sp) - @m.xubot4p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[9] = v(bottomp4) - v(xbot4.xctle.sn) - @m.xubot4n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[10] = v(bottomn5) - v(xbot5.xctle.sp) - @m.xubot5p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[11] = v(bottomp5) - v(xbot5.xctle.sn) - @m.xubot5n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[12] = v(bottomn6) - v(xbot6.xctle.sp) - @m.xubot6p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[13] = v(bottomp6) - v(xbot6.xctle.sn) - @m.xubot6n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[14] = v(bottomn7) - v(xbot7.xctle.sp) - @m.xubot7p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let bottom[15] = v(bottomp7) - v(xbot7.xctle.sn) - @m.xubot7n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_top_mv = vecmin(top) * 1000
-let sat_bottom_mv = vecmin(bottom) * 1000
+let top_p = vector(8)
+let top_n = vector(8)
+let bottom_p = vector(8)
+let bottom_n = vector(8)
+foreach p 0 1 2 3 4 5 6 7
+  let top_p[$p] = v(topn{$p}) - v(xtop{$p}.xctle.sp) - @m.xutop{$p}p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let top_n[$p] = v(topp{$p}) - v(xtop{$p}.xctle.sn) - @m.xutop{$p}n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let bottom_p[$p] = v(bottomn{$p}) - v(xbot{$p}.xctle.sp) - @m.xubot{$p}p.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let bottom_n[$p] = v(bottomp{$p}) - v(xbot{$p}.xctle.sn) - @m.xubot{$p}n.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+let sat_top_mv = vecmin(top_p) * 1000
+if vecmin(top_n) < vecmin(top_p)
+  let sat_top_mv = vecmin(top_n) * 1000
+end
+let sat_bottom_mv = vecmin(bottom_p) * 1000
+if vecmin(bottom_n) < vecmin(bottom_p)
+  let sat_bottom_mv = vecmin(bottom_n) * 1000
+end
 if sat_top_mv < -1800 or sat_top_mv > 1800 or sat_bottom_mv < -1800 or sat_bottom_mv > 1800
   echo "saturation margins out of range"
   quit 1
