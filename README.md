@@ -27,7 +27,7 @@ transistor lane then runs on the codes that this training found.
 ## Results
 
 The run that made each figure is named beside it. "CI" is `signoff run signoff/slice.toml` and `signoff run
-signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit e969fb1 (2026-12-21, 54 minutes). In the slice
+signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit 5805fc2 (2026-12-21, 49 minutes). In the slice
 configuration the lane bench measures the blocks, trains the logic on the model and runs the transistor lane on
 the trained codes; the model bench runs the byte model on the parameters measured from the same netlists.
 Figures marked "extracted" come from ngspice on the CTLE that Magic extracted from the drawn layout
