@@ -66,6 +66,7 @@ module byte_ctrl (
     logic [7:0]   spread_dq;
 
     logic         check_clear;
+    logic         check_keep;
     logic [1:0]   condition;
     logic [7:0]   bad_seed;
     logic [7:0]   error_even;
@@ -174,6 +175,7 @@ module byte_ctrl (
             .clk         (clk),
             .rst_n       (rst_n),
             .clear       (check_clear),
+            .keep        (check_keep),
             .valid       (rx_valid),
             .word        (rx_word[dq*16 +: 16]),
             .swap        (swap[dq]),
@@ -236,6 +238,7 @@ module byte_ctrl (
         .spread_fail   (spread_fail),
         .spread_dq     (spread_dq),
         .check_clear   (check_clear),
+        .check_keep    (check_keep),
         .condition     (condition),
         .bad_seed      (bad_seed),
         .error_even    (error_even),

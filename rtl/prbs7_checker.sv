@@ -5,6 +5,7 @@ module prbs7_checker (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        clear,
+    input  logic        keep,
     input  logic        valid,
     input  logic [15:0] word,
     input  logic        swap,
@@ -50,7 +51,9 @@ module prbs7_checker (
 
     // Seed from the first word, then run on the reference alone.
     // An all-zero seed is no PRBS7 state and would match a dead input
-    // for ever, so it is flagged as a failure.
+    // for ever, so it is flagged as a failure. A clear with keep resets
+    // the flags only, and the reference runs on through it, so that a
+    // seed taken where every slicer decides right serves later probes.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= 7'h7F;
@@ -59,10 +62,14 @@ module prbs7_checker (
             error_even  <= 1'b0;
             error_odd   <= 1'b0;
         end else if (clear) begin
-            seeded      <= 1'b0;
-            bad_seed    <= 1'b0;
             error_even  <= 1'b0;
             error_odd   <= 1'b0;
+            if (!keep) begin
+                seeded   <= 1'b0;
+                bad_seed <= 1'b0;
+            end else if (valid && seeded) begin
+                state    <= expected[15:9];
+            end
         end else if (valid) begin
             if (!seeded) begin
                 state    <= word[15:9];

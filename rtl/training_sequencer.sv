@@ -20,6 +20,7 @@ module training_sequencer (
     input  logic [7:0]   spread_dq,
 
     output logic         check_clear,
+    output logic         check_keep,
     output logic [1:0]   condition,
     input  logic [7:0]   bad_seed,
     input  logic [7:0]   error_even,
@@ -103,6 +104,8 @@ module training_sequencer (
         S_SEARCH_WAIT,
         S_PRESET_NEXT,
         S_DELAY_END,
+        S_SEED_LAUNCH,
+        S_SEED_WAIT,
         S_THRESHOLD_INIT,
         S_THRESHOLD_GAP,
         S_THRESHOLD_LAUNCH,
@@ -305,6 +308,10 @@ module training_sequencer (
             failing      = 1'b1;
             failing_code = FAIL_DELAY;
             failing_dq   = ~ever_pass;
+        end else if (state == S_SEED_WAIT && probe_end && dq_ok != 8'hFF) begin
+            failing      = 1'b1;
+            failing_code = FAIL_THRESHOLD;
+            failing_dq   = ~dq_ok;
         end else if (state == S_THRESHOLD_END && search_fail != '0) begin
             failing      = 1'b1;
             failing_code = FAIL_THRESHOLD;
@@ -352,6 +359,7 @@ module training_sequencer (
             probe_check       <= 1'b0;
             probe_redecide    <= 1'b0;
             dly_moved         <= 1'b0;
+            check_keep        <= 1'b0;
             condition         <= COUNT_ALL;
             preset            <= '0;
             dly               <= '0;
@@ -399,6 +407,7 @@ module training_sequencer (
                 fail_dq   <= failing_dq;
                 tune_en   <= 1'b0;
                 pattern   <= 1'b0;
+                check_keep <= 1'b0;
             end else begin
                 case (state)
                     S_IDLE: begin
@@ -415,6 +424,7 @@ module training_sequencer (
                             align_clear <= 1'b1;
                             pattern     <= 1'b0;
                             dfe_force   <= FORCE_PLUS;
+                            check_keep  <= 1'b0;
                             thr_mode    <= THR_ZERO;
                             trained     <= '0;
                             residuals   <= '0;
@@ -517,7 +527,31 @@ module training_sequencer (
                         window_low  <= best_low;
                         window_high <= best_high;
                         polarity    <= 1'b0;
-                        state       <= S_THRESHOLD_INIT;
+                        state       <= S_SEED_LAUNCH;
+                    end
+
+                    // Seed the checkers where the delay search passed, at zero
+                    // thresholds with the p slicers deciding every bit, and keep
+                    // that reference through both threshold searches. A probe's
+                    // own first word may hold bits that a slicer under search
+                    // decides against the other conditioned eye.
+                    S_SEED_LAUNCH: begin
+                        step           <= STEP_THRESHOLD_P;
+                        step_count     <= '0;
+                        condition      <= COUNT_ALL;
+                        thr_mode       <= THR_ZERO;
+                        check_keep     <= 1'b0;
+                        probe_go       <= 1'b1;
+                        probe_redecide <= dly_moved;
+                        dly_moved      <= 1'b0;
+                        state          <= S_SEED_WAIT;
+                    end
+
+                    S_SEED_WAIT: begin
+                        if (probe_end) begin
+                            check_keep <= 1'b1;
+                            state      <= S_THRESHOLD_INIT;
+                        end
                     end
 
                     // Search the p slicers after a one, then the n slicers after a zero
@@ -583,6 +617,7 @@ module training_sequencer (
                         dfe_force  <= FORCE_UNROLLED;
                         thr_mode   <= THR_TRAINED;
                         condition  <= COUNT_ALL;
+                        check_keep <= 1'b0;
                         recentre   <= 1'b1;
                         ever_pass  <= '0;
                         state      <= S_SEARCH_START;

@@ -6,6 +6,7 @@ module checker_test;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        clear = 1'b0;
+    logic        keep = 1'b0;
     logic        valid = 1'b0;
     logic        swap = 1'b0;
     logic [15:0] word = '0;
@@ -21,6 +22,7 @@ module checker_test;
         .clk         (clk),
         .rst_n       (rst_n),
         .clear       (clear),
+        .keep        (keep),
         .valid       (valid),
         .word        (word),
         .swap        (swap),
@@ -50,7 +52,7 @@ module checker_test;
         logic [15:0] sent;
         logic [15:0] flips;
 
-        $display("checker test: flipped bits flagged by condition and phase, dead input");
+        $display("checker test: flipped bits flagged by condition and phase, kept seed, dead input");
         #12 rst_n = 1'b1;
         for (int trial = 0; trial < 300; trial++) begin
             want_even = 0;
@@ -85,6 +87,60 @@ module checker_test;
                          condition, swap, error_even, error_odd, want_even, want_odd);
             end
         end
+
+        // Seed once, then keep the reference over clears that come with a
+        // word: the flags reset, the reference runs on, and a garbled first
+        // word after a clear is compared rather than taken as a seed
+        lfsr      = 7'($urandom_range(1, 127));
+        condition = 2'd1;
+        swap      = 1'b0;
+        @(negedge clk) clear = 1'b1;
+        @(negedge clk) clear = 1'b0;
+        for (int i = 0; i < 16; i++)
+            sent[i] = next_bit();
+        previous = sent[15];
+        word     = sent;
+        valid    = 1'b1;
+        @(negedge clk) valid = 1'b0;
+        keep = 1'b1;
+        for (int trial = 0; trial < 100; trial++) begin
+            condition = 2'($urandom_range(0, 2));
+            swap      = 1'($urandom);
+            for (int i = 0; i < 16; i++)
+                sent[i] = next_bit();
+            previous = sent[15];
+            word     = sent ^ 16'($urandom);
+            valid    = 1'b1;
+            clear    = 1'b1;
+            @(negedge clk);
+            valid = 1'b0;
+            clear = 1'b0;
+            want_even = 0;
+            want_odd  = 0;
+            for (int index = 0; index < 6; index++) begin
+                for (int i = 0; i < 16; i++)
+                    sent[i] = next_bit();
+                flips = (index == 0 && trial % 4 == 0) ? 16'($urandom)
+                      : (trial % 2 == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
+                for (int i = 0; i < 16; i++) begin
+                    earlier = (i == 0) ? previous : sent[i - 1];
+                    counted = condition == 2'd0 || (condition == 2'd1 && earlier)
+                           || (condition == 2'd2 && !earlier);
+                    if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
+                    if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
+                end
+                previous = sent[15];
+                word     = sent ^ flips;
+                valid    = 1'b1;
+                @(negedge clk) valid = 1'b0;
+            end
+            if (error_even != (want_even > 0) || error_odd != (want_odd > 0) || !seeded || bad_seed) begin
+                errors++;
+                $display("kept seed, condition %0d, swap %0d: flagged %0d and %0d, flipped %0d and %0d",
+                         condition, swap, error_even, error_odd, want_even, want_odd);
+            end
+        end
+        keep = 1'b0;
 
         // an all-zero input must fail its seed
         @(negedge clk) clear = 1'b1;

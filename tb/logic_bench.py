@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
 CASES = ["full_speed_training", "idle", "idle_mode_change", "byte_word_tie", "ctle_register", "half_speed_training", "delay_sweep",
-         "tune_end", "stuck_comparator", "tune_spread_fast_end", "no_eye", "timeout", "search_unit", "checker_unit", "capture_unit"]
+         "offset_trim", "tune_end", "stuck_comparator", "tune_spread_fast_end", "no_eye", "timeout", "search_unit", "checker_unit", "capture_unit"]
 
 # unit tests in Icarus: case, testbench, the count it prints
 UNIT_TESTS = [("search_unit", "search_test.sv", "search_errors"),

@@ -15,7 +15,7 @@ from closed_loop import (CONTROL, DQS, FAILURES, HALF, IDLE, LOCKS, MARGIN_PS, R
                          SETTLE_HALF_RESET, SETTLE_RESET, START, STATUS, STEPS, TIMEOUT, ByteLoop, field)
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from byte import LOCK_SHIFT_PER_MV, TARGET_RC_NS, ByteModel, load_params  # noqa: E402
+from byte import LOCK_SHIFT_PER_MV, SLICERS, TARGET_RC_NS, ByteModel, load_params  # noqa: E402
 
 PARAMS = load_params(os.environ["LOGIC_PARAMS"])
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
@@ -389,6 +389,93 @@ async def delay_sweep(dut):
                f"error-free after training", started, loop)
 
     await guarded("delay_sweep", body)
+
+
+# Slicer offset taken up by the threshold trim, slicer by slicer
+
+TRIM_OFFSET_MV = 40.0
+TRIM_LIMIT_MV = 5.0
+UNKNOWN_RESIDUAL = 127
+EYE_BITS = 1016
+
+
+def conditioned_edges(byte, preset, dly, dq):
+    """Highest zero and lowest one of each slicer's own conditioned eye, mV: the p slicers on bits after a
+    one, the n slicers on bits after a zero."""
+    values, bits, edges = byte.sample_values({"preset": preset, "dly": dly}, dq, count=EYE_BITS)
+    previous, values, bits, edges = bits[:-1], values[1:], bits[1:], edges[1:]
+    eyes = []
+    for slicer in range(len(SLICERS)):
+        chosen = (edges % 2 == slicer // 2) & (previous == (1 - slicer % 2))
+        eyes.append((values[chosen & (bits == 0)].max(), values[chosen & (bits == 1)].min()))
+    return eyes
+
+
+def dac_code(byte, threshold_mv):
+    """Fractional DAC code of a threshold, through the model's DAC table."""
+    return float(np.interp(threshold_mv, byte._dac_table, np.arange(-127, 128)))
+
+
+@cocotb.test()
+async def offset_trim(dut):
+    async def body(started):
+        # Put +40 mV on the even_plus slicer of every DQ. Each trained threshold, with its slicer's offset,
+        # must sit in the middle of that slicer's own conditioned eye at the preset and delay of the threshold
+        # search, within the specification's 5 mV and within its residual register. The neighbours are
+        # silenced, so that the slicer input repeats with PRBS7 and each probe's words hold every sample of
+        # the eye; the middle is then exact, where crosstalk moves the eye's edges by a few mV from one
+        # stretch of bits to the next.
+        byte = model()
+        byte.offsets_mv[:, 0] += TRIM_OFFSET_MV
+        byte.xtalk_a = [np.zeros_like(row) for row in byte.xtalk_a]
+        byte.xtalk_b = [np.zeros_like(row) for row in byte.xtalk_b]
+        searched = {}
+
+        def watch(loop):
+            if STEPS.get(loop.state["step"]) in ("threshold_p", "threshold_n"):
+                searched[STEPS[loop.state["step"]]] = (loop.controls["preset"], loop.controls["dly"])
+
+        loop = ByteLoop(dut, byte, seed=SEED, log=log)
+        loop.observers.append(watch)
+        await loop.reset()
+        ended = await loop.train(limit=TRAIN_LIMIT)
+        codes = await loop.codes()
+        problems = training_verdict(loop, codes, ended)
+        if set(searched) != {"threshold_p", "threshold_n"} or len(set(searched.values())) != 1:
+            problems.append(f"threshold searches at {searched}")
+
+        worst = 0.0
+        errors = []
+        if not problems:
+            preset, dly = searched["threshold_p"]
+            for dq in range(DQS):
+                eyes = conditioned_edges(byte, preset, dly, dq)
+                row = []
+                for slicer, name in enumerate(SLICERS):
+                    code = codes["thr"][dq][slicer]
+                    offset = byte.offsets_mv[dq][slicer]
+                    low, high = eyes[slicer]
+                    error = byte.dac(code) + offset - (low + high) / 2.0
+                    middle_code = (dac_code(byte, low - offset) + dac_code(byte, high - offset)) / 2.0
+                    register = codes["residual_steps"][dq][slicer]
+                    worst = max(worst, abs(error))
+                    row.append(round(float(error), 1))
+                    if register == UNKNOWN_RESIDUAL:
+                        problems.append(f"DQ{dq} {name}: residual register unknown")
+                    elif abs(code - middle_code) > register:
+                        problems.append(f"DQ{dq} {name}: code {code} is {code - middle_code:+.2f} steps from its "
+                                        f"eye's middle, the residual register says {register}")
+                    if abs(error) > TRIM_LIMIT_MV:
+                        problems.append(f"DQ{dq} {name}: code {code} is {error:+.1f} mV from its eye's middle")
+                errors.append(row)
+        log(f"offset_trim: searched at {searched}, codes {codes['thr']}, threshold errors in mV, slicers "
+            f"{', '.join(SLICERS)}: {errors}")
+        record("offset_trim", not problems, "; ".join(problems) or
+               f"even_plus codes {[row[0] for row in codes['thr']]}, odd_plus {[row[2] for row in codes['thr']]}, "
+               f"worst {worst:.2f} mV from the middle of its own eye, residual registers "
+               f"{sorted({r for row in codes['residual_steps'] for r in row})} steps", started, loop)
+
+    await guarded("offset_trim", body)
 
 
 # Calibrations that cannot succeed

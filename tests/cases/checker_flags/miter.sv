@@ -12,7 +12,7 @@ module miter (
     logic [7:0] errors_even, errors_odd;
     prbs7_checker_count old_checker (.clk, .rst_n, .clear, .valid, .word, .swap, .condition,
         .seeded(seeded_old), .bad_seed(bad_old), .errors_even, .errors_odd);
-    prbs7_checker new_checker (.clk, .rst_n, .clear, .valid, .word, .swap, .condition,
+    prbs7_checker new_checker (.clk, .rst_n, .clear, .keep(1'b0), .valid, .word, .swap, .condition,
         .seeded(seeded_new), .bad_seed(bad_new), .error_even, .error_odd);
     logic started = 1'b0;
     always_ff @(posedge clk) started <= 1'b1;

@@ -102,9 +102,11 @@ start is ignored while a training runs or while the byte is idle.
    delay at each of the eight presets. A delay passes when all eight DQs count no PRBS7 error. The
    preset with the widest common passing window is kept, and the delay goes to the middle of its
    window.
-4. Thresholds. With `force` = 01 the logic searches even_plus and odd_plus of every DQ at once, then
-   with `force` = 10 even_minus and odd_minus. Each threshold goes to the middle of its passing range,
-   which takes up the slicer's offset.
+4. Thresholds. The checkers are seeded once, with `force` = 01 and every threshold at zero at the delay
+   just found, where the delay search has shown every bit to be decided right, and they keep that reference
+   through both searches. With `force` = 01 the logic then searches even_plus and odd_plus of every DQ at
+   once, then with `force` = 10 even_minus and odd_minus. Each slicer is judged on its own decisions only,
+   so each threshold goes to the middle of that slicer's own passing range, which takes up its offset.
 5. Re-centre. With `force` = 00 and the trained thresholds, the delay is searched again at the kept
    preset and set to the middle of the common window.
 6. Align. The DRAM sends the word-aligned pattern (`pattern` = 1, 0x00FF repeated). A DQ whose word is
@@ -126,9 +128,10 @@ can fall between two coarse codes and is then missed. Its ports, in order, are `
 `fail`: you apply `code` (or its sign and magnitude form `dac`), measure, and give the verdict with a
 one-clock `pass_valid`. `low` and `high` are the run's first and last passing codes.
 
-Each probe of a search checks 16 words per DQ after a seed word, which covers every state of PRBS7
-twice, and passes only if no counted bit was wrong. A delay probe first has the capture edge decided again, so it takes about 30 word clocks; a
-threshold probe waits four clocks for the new codes and takes about 27.
+A delay probe has the capture edge decided again, seeds the checkers from one word and checks the 16 words
+after it, which cover every state of PRBS7 twice, in about 30 word clocks. A threshold probe waits four
+clocks for the new codes and checks 17 words against the reference kept from the seed, in about 27. A probe
+passes only if no counted bit was wrong.
 
 Every code of a search lies from -127 to 127, so the search keeps its codes in eight bits and takes
 nine bits only for the differences it compares. It keeps each failing edge code as its gap to the
@@ -138,7 +141,7 @@ logic, and this form has about 40 % fewer cells than one with nine-bit registers
 k-induction proof in SymbiYosys (`tests/test_logic_proof.py`, both the threshold and the delay ranges)
 showed that its outputs equal those of the nine-bit form for every input sequence after reset.
 
-The residual threshold error of a slicer is half the uncertainty of its run's width. The width is
+The residual threshold error of a slicer is half the uncertainty of its own run's width. The width is
 known to within the sum of the two gaps between the last failing and the first passing code at each end,
 and the residual register holds half that sum, rounded up, in DAC steps. After refinement both gaps are
 one step, so the residual reads 1. A run that reaches an end of the DAC range has no failing code beyond
@@ -148,9 +151,18 @@ DAC range, every code passes, the threshold goes to 0 and the offset is not take
 ### Conditioned error counts
 
 The checker of each DQ seeds its reference (x^7 + x^6 + 1, first bit in bit 0) from the last seven bits
-of the first word it gets, then compares every later word with the reference, so it needs no word
+of the first word after a clear, then compares every later word with the reference, so it needs no word
 alignment. An all-zero seed is no PRBS7 state and would match a dead input for ever, so it fails the
-probe.
+probe. The delay searches and the check seed afresh in every probe, because a new capture edge can drop
+or repeat a word.
+
+The threshold searches cannot seed from their own probes. A probe's first word holds bits of both phases
+and, with `force` at 01 or 10, bits that the slicers under search decide against the other conditioned
+eye, so one slicer whose code has left its own eye would spoil the reference of both phases. The sequencer
+therefore seeds the checkers in a probe of its own before the p search, with every threshold at zero and
+`force` = 01 at the delay just found, and holds `check_keep` high through both searches: a clear then
+resets the flags only, and the reference runs on with every word. A DQ that counts an error in that seed
+probe ends the training with code 5.
 
 In the unrolled DFE the p slicers decide the bits that follow a 1 and the n slicers those that follow a
 0. With `force` = 01 the p slicers decide every bit, but only the bits after a 1 meet the p slicer's own
@@ -164,12 +176,13 @@ Training only asks whether a probe saw any error, so each phase keeps a single f
 `error_odd`) that a wrong counted bit sets and `clear` resets, in place of an 8-bit saturating count.
 The count and its 16-bit popcount were the slowest paths in the flow and about a tenth of the cells.
 A k-induction proof in SymbiYosys showed that the flag is set exactly when the old count is non-zero,
-with the same seed and `bad_seed`, for every input sequence after reset.
+with the same seed and `bad_seed`, for every input sequence after reset with `check_keep` low. The kept
+reference is covered by the checker unit test and the offset_trim case.
 
 ### Time-outs and failure codes
 
 Every step runs under a time-out of TIMEOUT × 64 word clocks (16 384 at reset). The longest step, the
-delay and preset search, takes at most about 5 600 word clocks, and a whole training about 8 000 (see
+delay and preset search, takes at most about 5 600 word clocks, and a whole training about 9 100 (see
 Cycle counts). A failure ends the training at once: busy falls, done and fail rise, and the code and the
 DQs concerned are kept until the next start.
 
@@ -180,7 +193,7 @@ DQs concerned are kept until the next start.
 | 2 | tune_spread | the two locks differ by more than 7.5 % of RC and one code (3 codes up to code 10, 4 up to code 24, 5 above) |
 | 3 | capture | a DQ cannot be grouped within ten tries, or a DQ's load lies half a period from the byte's |
 | 4 | no_delay_window | no delay passes on all eight DQs at any preset |
-| 5 | no_threshold_window | a slicer has no passing threshold |
+| 5 | no_threshold_window | a slicer has no passing threshold, or a DQ counts errors where the checkers are seeded for the threshold searches |
 | 6 | no_recentre_window | no delay passes on all eight DQs with the DFE unrolled |
 | 7 | no_alignment | a DQ does not show 0x00FF within sixteen tries |
 | 8 | check_errors | a DQ counted errors in the final PRBS7 check |
@@ -250,19 +263,19 @@ it. Edge n below is the rising edge of the word clock that samples the event nam
 | idle entry | write at edge n: `clk_en` low after n+1, `bias_en` low and `rx_valid` low after n+2 |
 | idle exit | write at edge n: `bias_en` high after n+1, `clk_en` high after n+1+SETTLE (the count of the mode), `rx_valid` high after n+5+SETTLE |
 
-The steps take these counts. The measured column is one full-speed training of the logic bench on the
-byte model with block parameters measured on the schematics at the typical corner (7 988 word clocks,
-about 80 µs at 100 MHz); a half-speed training took 8 552.
+The steps take these counts. The measured column is the full-speed training of the logic bench on the
+byte model with the block parameters of `model/params_typical.json` (9 123 word clocks, about 91 µs at
+100 MHz); the half-speed training took 9 106.
 
 | Step | Bound | Measured |
 |---|---|---|
-| tune | two locks of at most 256 decisions each | 69 |
+| tune | two locks of at most 256 decisions each | 85 |
 | group | at most ten tries of about eight word clocks | 75 |
-| delay and preset | eight searches of at most 23 probes, about 30 word clocks a probe | 4 850 |
-| p thresholds | at most 39 probes, about 29 word clocks a probe | 964 |
-| n thresholds | at most 39 probes | 1 050 |
-| re-centre | at most 23 probes | 607 |
-| align | at most sixteen tries of about eleven word clocks | 89 |
+| delay and preset | eight searches of at most 23 probes, about 30 word clocks a probe | 5 570 |
+| p thresholds | the seed probe and at most 39 probes, about 29 word clocks a probe | 1 164 |
+| n thresholds | at most 39 probes | 1 137 |
+| re-centre | at most 23 probes | 697 |
+| align | at most sixteen tries of about eleven word clocks | 111 |
 | check | a decision and 257 words | 275 |
 
 ## Bench
@@ -283,13 +296,14 @@ core. `tb/train.py` gives other scripts one training:
 | ctle_register | `ctle_cap` changes only at the end of tuning or in idle |
 | half_speed_training | as the first case at 0.8 Gb/s |
 | delay_sweep | with the strobe delay table stretched twice, the delay search carries the loads across the capture edge, the edge follows, and the training passes with no capture inside a word change |
+| offset_trim | +40 mV on the even_plus slicer of every DQ, neighbours silent: every trained threshold, with its slicer's offset, lies within 5 mV of the middle of that slicer's own conditioned eye and within its residual register (in DAC steps) |
 | tune_end | a replica that asks for more capacitance at every code ends in code 1 |
 | stuck_comparator | `up_fall` stuck at 0 ends in code 1 |
 | tune_spread_fast_end | the bank scaled to lock at code 24 with the word clock at 50.5 % duty and the comparators' offsets 12.9 mV either way (three sigma of their difference): the tuning ends without a failure |
 | no_eye | a DQ whose slicers decide 0 at every delay ends in code 4 naming that DQ |
 | timeout | a time-out of 128 word clocks ends in code 9 |
 | search_unit | `threshold_search` alone in Icarus: windows of eight codes or more anywhere in the range, both ends and no window; edges, middle, residual, sign and magnitude, at most 39 probes |
-| checker_unit | `prbs7_checker` alone: random flipped bits flagged by condition, phase and swap; an all-zero input fails its seed |
+| checker_unit | `prbs7_checker` alone: random flipped bits flagged by condition, phase and swap, afresh and with a kept reference over clears that come with a garbled word; an all-zero input fails its seed |
 | capture_unit | `word_capture` alone: load quarters, majority, edge and spread for 2 000 random divider levels |
 
 The bench prints `failures`, `cases` and `reset_unknowns` as its last lines.
