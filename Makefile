@@ -53,8 +53,8 @@ build/rtl/byte_ctrl.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s byte_ctrl -o $@ $^
 
-# trim bench driver around the threshold search, for d_cosim
-build/rtl/trim_top.vvp: benches/trim/trim_top.sv rtl/threshold_search.sv
+# trim bench driver around the training sequencer and its checkers, for d_cosim
+build/rtl/trim_top.vvp: benches/trim/trim_top.sv rtl/threshold_search.sv rtl/training_sequencer.sv rtl/prbs7_checker.sv rtl/prbs7.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

@@ -1,4 +1,4 @@
-Threshold trim of four slicers by the logic's search
+Threshold trim of four slicers by the training sequencer's searches
 
 * CTLE output at each corner with the pad at VREF: common mode and output resistance from the
 * CTLE operating point (schematic), keyed on the res_high_po sheet resistance as its load follows it
@@ -6,15 +6,17 @@ Threshold trim of four slicers by the logic's search
 .param vcm = {rs_ratio > 1.07 ? 1.084 : (rs_ratio < 0.93 ? 1.319 : 1.203)}
 .param rsrc = {rs_ratio > 1.07 ? 818 : (rs_ratio < 0.93 ? 589 : 698)}
 
-* conditioned eye: middle of the p and n slicers (the trained post-cursor) and half the opening
+* Slicer input: the post-cursor that the lane trains to, from the previous bit, plus the cursor,
+* from the present bit. Each conditioned eye is 240 mV high about +-27 mV, and the eye of all bits
+* 186 mV, wider than the slicers' offsets, as the delay search at zero thresholds needs.
 .param middle_p = 27m
 .param middle_n = -27m
-.param swing = 40m
+.param swing = 120m
 
 * Trip levels about the middle, in steps of 0.125 mV, and a bound on the run; the driver
 * ends it when it has measured the trips
 .param step = 0.125m
-.param t_stop = 14u
+.param t_stop = 30u
 
 * supplies
 vdd vdd 0 {vdd}
@@ -45,7 +47,7 @@ vrst rst 0 pwl(0 0 5n 0 5.1n {vdd})
 abridge_in [rst q_even_plus q_even_minus q_odd_plus q_odd_minus] [d_rst d_q_even_plus d_q_even_minus d_q_odd_plus d_q_odd_minus] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 adriver [d_rst d_q_even_plus d_q_even_minus d_q_odd_plus d_q_odd_minus]
-+ [d_clk d_clkb d_data d_test
++ [d_clk d_clkb d_data d_prev d_test
 + d_level_plus_7 d_level_plus_6 d_level_plus_5 d_level_plus_4 d_level_plus_3 d_level_plus_2 d_level_plus_1 d_level_plus_0
 + d_level_minus_7 d_level_minus_6 d_level_minus_5 d_level_minus_4 d_level_minus_3 d_level_minus_2 d_level_minus_1 d_level_minus_0
 + d_thr_even_plus_7 d_thr_even_plus_6 d_thr_even_plus_5 d_thr_even_plus_4 d_thr_even_plus_3 d_thr_even_plus_2 d_thr_even_plus_1 d_thr_even_plus_0
@@ -97,27 +99,27 @@ xclkb2 clkb_mid clkb vdd 0 inverter wn=4 wp=8
 cw_clk clk 0 20f
 cw_clkb clkb 0 20f
 
-* Drive each pair's inputs with its own eye, as the CTLE output would through its output
-* resistance and 48 fF (drain, load and wire), plus 8 fF for the other pair's inputs. The p
-* slicers and the n slicers get separate sources so that both searches run at once. While test
-* is high, the series sources lift the low level of the eye to the middle plus the trip level,
-* a signed byte in steps of 0.125 mV, level_plus for the p pair and level_minus for the n pair.
-abridge_pp [d_data] [pp_level] level_pp
-abridge_pn [d_data] [pn_level] level_pn
-abridge_np [d_data] [np_level] level_np
-abridge_nn [d_data] [nn_level] level_nn
-.model level_pp dac_bridge out_low={vcm + (middle_p - swing) / 2} out_high={vcm + (middle_p + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
-.model level_pn dac_bridge out_low={vcm - (middle_p - swing) / 2} out_high={vcm - (middle_p + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
-.model level_np dac_bridge out_low={vcm + (middle_n - swing) / 2} out_high={vcm + (middle_n + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
-.model level_nn dac_bridge out_low={vcm - (middle_n - swing) / 2} out_high={vcm - (middle_n + swing) / 2} out_undef={vcm} t_rise=100p t_fall=100p
-blift_p lift_p 0 v = v(test) / vdd * (swing + step * (-128 * v(level_plus_7) + 64 * v(level_plus_6) + 32 * v(level_plus_5)
-+ + 16 * v(level_plus_4) + 8 * v(level_plus_3) + 4 * v(level_plus_2) + 2 * v(level_plus_1) + v(level_plus_0)) / vdd) / 2
-blift_n lift_n 0 v = v(test) / vdd * (swing + step * (-128 * v(level_minus_7) + 64 * v(level_minus_6) + 32 * v(level_minus_5)
-+ + 16 * v(level_minus_4) + 8 * v(level_minus_3) + 4 * v(level_minus_2) + 2 * v(level_minus_1) + v(level_minus_0)) / vdd) / 2
-epp pp_src pp_level lift_p 0 1
-epn pn_level pn_src lift_p 0 1
-enp np_src np_level lift_n 0 1
-enn nn_level nn_src lift_n 0 1
+* Drive each pair's inputs as the CTLE output would through its output resistance and 48 fF
+* (drain, load and wire), plus 8 fF for the other pair's inputs. The input is set by the present bit
+* (data) and the previous one (prev). Until the trips are measured the n pair gets it inverted: the
+* driver trains the n slicers in the p search of a second DQ, on their inverted decisions at negated
+* codes, which puts each at the code and the input levels of its own n search. While test is high,
+* each pair's input is its middle plus the trip level, a signed byte in steps of 0.125 mV, level_plus
+* for the p pair and level_minus for the n pair.
+abridge_bits [d_data d_prev] [data_v prev_v] bridge_bits
+.model bridge_bits dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+vcommon cm 0 {vcm}
+bdiff_p diff_p 0 v = v(test) / vdd * (middle_p + step * (-128 * v(level_plus_7) + 64 * v(level_plus_6)
++ + 32 * v(level_plus_5) + 16 * v(level_plus_4) + 8 * v(level_plus_3) + 4 * v(level_plus_2) + 2 * v(level_plus_1)
++ + v(level_plus_0)) / vdd) + (1 - v(test) / vdd) * (middle_p * (2 * v(prev_v) - 1) + swing * (2 * v(data_v) - 1))
+bdiff_n diff_n 0 v = v(test) / vdd * (middle_n + step * (-128 * v(level_minus_7) + 64 * v(level_minus_6)
++ + 32 * v(level_minus_5) + 16 * v(level_minus_4) + 8 * v(level_minus_3) + 4 * v(level_minus_2) + 2 * v(level_minus_1)
++ + v(level_minus_0)) / vdd) + (1 - v(test) / vdd) * (2 * v(measure) / vdd - 1)
++ * (middle_p * (2 * v(prev_v) - 1) + swing * (2 * v(data_v) - 1))
+epp pp_src cm diff_p 0 0.5
+epn pn_src cm diff_p 0 -0.5
+enp np_src cm diff_n 0 0.5
+enn nn_src cm diff_n 0 -0.5
 rpp pp_src inp_p {rsrc}
 rpn pn_src inn_p {rsrc}
 rnp np_src inp_n {rsrc}
@@ -190,7 +192,7 @@ if complete_end lt half
   quit 1
 end
 if fail_end gt half | done_end lt half
-  echo "error: a search found no passing code"
+  echo "error: the training failed before its threshold searches ended"
   quit 1
 end
 

@@ -43,12 +43,23 @@ module checker_test;
         return bit_out;
     endfunction
 
+    // Count the flipped bits that the condition counts, by phase
+    task automatic count_flips(input logic [15:0] sent, input logic [15:0] flips, input logic previous,
+                               inout int want_even, inout int want_odd);
+        logic earlier;
+        logic counted;
+        for (int i = 0; i < 16; i++) begin
+            earlier = (i == 0) ? previous : sent[i - 1];
+            counted = condition == 2'd0 || (condition == 2'd1 && earlier) || (condition == 2'd2 && !earlier);
+            if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
+            if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
+        end
+    endtask
+
     initial begin
         int          want_even;
         int          want_odd;
         logic        previous;
-        logic        earlier;
-        logic        counted;
         logic [15:0] sent;
         logic [15:0] flips;
 
@@ -69,13 +80,7 @@ module checker_test;
                 for (int i = 0; i < 16; i++)
                     sent[i] = next_bit();
                 flips = (index == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
-                for (int i = 0; i < 16; i++) begin
-                    earlier = (i == 0) ? previous : sent[i - 1];
-                    counted = condition == 2'd0 || (condition == 2'd1 && earlier)
-                           || (condition == 2'd2 && !earlier);
-                    if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
-                    if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
-                end
+                count_flips(sent, flips, previous, want_even, want_odd);
                 previous = sent[15];
                 word     = sent ^ flips;
                 valid    = 1'b1;
@@ -122,13 +127,7 @@ module checker_test;
                     sent[i] = next_bit();
                 flips = (index == 0 && trial % 4 == 0) ? 16'($urandom)
                       : (trial % 2 == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
-                for (int i = 0; i < 16; i++) begin
-                    earlier = (i == 0) ? previous : sent[i - 1];
-                    counted = condition == 2'd0 || (condition == 2'd1 && earlier)
-                           || (condition == 2'd2 && !earlier);
-                    if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
-                    if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
-                end
+                count_flips(sent, flips, previous, want_even, want_odd);
                 previous = sent[15];
                 word     = sent ^ flips;
                 valid    = 1'b1;

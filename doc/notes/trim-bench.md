@@ -1,6 +1,6 @@
 # Threshold trim bench
 
-The trim bench (`benches/trim.sp`) runs the logic's own threshold search on four transistor slicers and then measures where each slicer trips at the code that its search returned. It prints the worst distance of the four trip points from the middle of their eyes as `residual_mv`, the figure of the row threshold_trim_residual. It is the bench `trim` of `signoff/slice.toml`.
+The trim bench (`benches/trim.sp`) trains four transistor slicers, the slicers of one DQ, with the logic's own training sequencer and PRBS7 checkers, and then measures where each slicer trips at the code that the training gave it. It prints the worst distance of the four trip points from the middle of their eyes as `residual_mv`, the figure of the row threshold_trim_residual. It is the bench `trim` of `signoff/slice.toml`.
 
 ## Circuit
 
@@ -14,40 +14,46 @@ A differential source stands for the CTLE output, with the CTLE's common mode an
 | slow | 1.084 V | 818 Ω |
 | fast | 1.319 V | 589 Ω |
 
-Each slicer sees a conditioned eye with levels c + 40 mV and c − 40 mV, where c is +27 mV for the p slicers and −27 mV for the n slicers, the post-cursor the lane trains to. The p pair and the n pair have separate sources so that both searches run at once. In the lane all four slicers share the CTLE output, and the training sequencer searches the p slicers first and the n slicers after them. While the driver raises `test`, a series source in each pair lifts the eye's low level to c plus a trip level, a signed byte in steps of 0.125 mV.
+The input is the post-cursor of the previous bit, ±27 mV (the value the lane trains to), plus the cursor of the present bit, ±120 mV. A p slicer's conditioned eye is then 240 mV high about +27 mV (bits after a 1), an n slicer's about −27 mV (bits after a 0), and the eye of all bits is 186 mV high about zero. The checkers are seeded at zero thresholds, where the delay search has shown every bit to be decided right, so the eye of all bits must be wider than the slicers' offsets. The p pair sees this input. The n pair sees it inverted, for the reason given under Driver, so that each n slicer meets the levels of its own conditioned eye. While the driver raises `test`, each pair's input is its middle plus a trip level, a signed byte in steps of 0.125 mV.
 
 ## Driver
 
-The driver (`benches/trim/trim_top.sv`, compiled by `make rtl` into `build/rtl/trim_top.vvp`) runs in d_cosim. It holds four instances of `threshold_search` with the sequencer's settings (−127 to +127, steps of 8) and makes the slicer clocks, the data, the trip levels and the codes from delays of its own. Its outputs reach the circuit one clock period late (see the note on d_cosim delays).
+The driver (`benches/trim/trim_top.sv`, compiled by `make rtl` into `build/rtl/trim_top.vvp`) runs in d_cosim. It holds `training_sequencer` and eight `prbs7_checker` instances wired as in `byte_ctrl`, with the tuning, grouping and alignment answered at once, and clocks them on its own word clock, which it can stop. It builds a word for every DQ on each clock: DQ0's from the p slicers' decisions, DQ1's from the n slicers' decisions inverted, the other six the sent PRBS7 words. In the delay search every word is random outside strobe delay codes 24 to 104, so the sequencer finds that window and seeds its checkers at code 64. The driver stops the training when the p search ends.
+
+The sequencer searches the p slicers and the n slicers one after the other. Run that way, the bench needs 78 probes where the earlier driver's four searches needed 39 together, each with longer windows (see the note on the checker's seed for its run time). The driver therefore trains the n slicers in the p search of DQ1: it drives them with DQ1's p codes negated, the deck inverts their input, and DQ1's words carry their decisions inverted. Each n slicer then sits at the code and meets the input levels that its own n search would give it, and is judged on its own decisions after the bits that set its conditioned eye. Two things differ from the n search. The search rounds a middle that falls between two codes down in DQ1's code, which is up in the n slicer's code, so an n slicer's code can lie one step from the one that its own search would return. And the sequencer's n search (`force` = 10, errors counted after a 0) does not run here; the logic bench covers it (offset_trim).
+
+The driver makes the slicer clocks, the data, the trip levels and the codes from delays of its own, and its outputs reach the circuit one clock period late (see the note on d_cosim delays).
 
 | Port | Direction | Use |
 |---|---|---|
-| rst_n | in | starts the searches when it rises |
+| rst_n | in | starts the training when it rises |
 | q_even_plus, q_even_minus, q_odd_plus, q_odd_minus | in | slicer decisions |
 | clk, clkb | out | half-rate slicer clocks, 800 MHz, stopped low wherever no decision is needed |
-| data | out | bit stream for both sources |
-| test | out | lifts both sources to the middle plus the trip level |
+| data, prev | out | present and previous bit of the input |
+| test | out | sets both pairs to their middle plus the trip level |
 | level_plus, level_minus | out | trip levels of the p and n pairs, signed, 0.125 mV a step |
-| thr_even_plus .. thr_odd_minus | out | codes, sign and magnitude, bit 7 first |
+| thr_even_plus .. thr_odd_minus | out | the slicers' codes (DQ0's p codes, DQ1's p codes negated), sign and magnitude, bit 7 first |
 | trip_even_plus .. trip_odd_minus | out | measured trip of each slicer, signed, 0.125 mV a step |
 | measure | out | high while the trips are measured |
-| done | out | every search finished |
-| fail | out | a search found no passing code |
+| done | out | the p search ended |
+| fail | out | the training ended in a failure |
 | complete | out | the trips are ready; the deck stops the run on it |
 
 ### Probes
 
-The training sequencer applies a new code, waits, seeds the PRBS checker from one word and counts sixteen words. The first decision that enters its verdict is the oldest of the seven seed bits, about 72 ns after the code change at the least favourable phase of the word clock, and the last is the newest bit of the sixteenth word, about 236 ns after the change (see the note on the probe window). The DAC still settles over that window, and as it moves one way, every decision of the window is right when the decisions at both ends are.
+The driver takes the slicers' decisions in windows of clock cycles, each a warm-up cycle and counted cycles, and notes each slicer's decision for the previous and present bit of every counted sample. The word bits are these decisions, the even slicers in the even positions. A history that the last window did not present is given as an error, so that no verdict can rest on it.
 
-The driver therefore judges each probe in two windows, each a warm-up cycle and two counted cycles. In the first window the first counted decision of each slicer falls 72 ns after the code change, and in the second the last falls 236 ns after it. Each window counts one 1 and one 0 per slicer. The first counted bit is 1 for a code of zero or above and 0 below it, and the warm-up bit is its opposite in the first window and equal to it in the second, so that the two windows together see three of the four histories of a bit. When every busy search has failed in the first window, the second is skipped, as the verdict cannot change. The clocks stop between the windows.
+After reset the driver holds the codes for 1 µs and clocks a window of four counted cycles, in which every slicer meets all four histories. These decisions serve the delay search and the seed probe, which run at zero thresholds.
+
+In the search, each change of the codes stops the word clock for a window of three counted cycles whose first counted decision falls 67 ns after the change. It presents every slicer both histories that the search counts, a 1 and a 0 after a 1. Words up to sixteen word clocks after the change take these decisions. The later words take those of a second window whose last counted decision falls 236 ns after the change, unless the checkers of DQ0 and DQ1 have already flagged both phases in that probe, as the verdicts can then not change. The sequencer judges decisions from 67 ns to 236 ns after a change (see the note on the probe window), and the DAC settles one way over that time, so the two ends cover the decisions between them.
 
 ### Trip
 
-When all four searches are done, the driver holds their codes for 1 µs while the DACs settle. It then halves each slicer's trip interval seven times, from ±16 mV about the middle down to 0.25 mV. Each step clocks one cycle at the eye's low level and one at the middle of the interval, then reads the second decision with the clocks stopped. The trip is the middle of the last interval. A driver built with `RAMP = 1` steps the levels up as the earlier ramp of this bench did afterwards and prints both trips, for comparison only.
+When the p search ends, the driver holds the trained codes for 1 µs while the DACs settle. It then halves each slicer's trip interval seven times, from ±16 mV about the middle down to 0.25 mV. Each step clocks one cycle at the lowest input level and one at the middle of the interval, then reads the second decision with the clocks stopped. The trip is the middle of the last interval. A driver built with `RAMP = 1` steps the levels up as the earlier ramp of this bench did afterwards and prints both trips, for comparison only.
 
 ## Figures
 
-For each slicer the deck prints `code_<slicer>`, `trip_<slicer>_mv` and `residual_<slicer>_mv`, then `residual_mv`, the worst of the four. The run exits with an error and prints no residual when the driver does not finish, when a search finds no passing code, when a bit cannot be read, or when a trip point lies more than 15.75 mV from the middle.
+For each slicer the deck prints `code_<slicer>`, `trip_<slicer>_mv` and `residual_<slicer>_mv`, then `residual_mv`, the worst of the four. The driver also prints each slicer's code and residual register. The run exits with an error and prints no residual when the driver does not finish, when the training fails before the p search ends, when a bit cannot be read, or when a trip point lies more than 15.75 mV from the middle.
 
 Run it at one corner with ten mismatch samples, two at a time:
 

@@ -17,4 +17,4 @@ The code current is 0.1 µA per unit, so a small code runs the DAC's pfet_01v8_l
 
 ## What to do
 
-The search sets each probe's code and counts errors a fixed time later. Near the edges of a passing range that lie close to code zero (the lower edge of the p slicers and the upper edge of the n slicers), a probe can then be judged on a threshold one or two millivolts short of its code. The training sequencer judges decisions from about 72 ns to about 236 ns after each code change (see the note on the probe window), and the trim bench judges each probe at both ends of that window, so its residual includes this error. If you need the residual lower, let the sequencer wait longer after a change of sign, or give the DAC diode a standing current so that it never runs at a few units.
+The search sets each probe's code and counts errors a fixed time later. Near the edges of a passing range that lie close to code zero (the lower edge of the p slicers and the upper edge of the n slicers), a probe can then be judged on a threshold one or two millivolts short of its code. The training sequencer judges decisions from about 67 ns to about 236 ns after each code change (see the note on the probe window), and the trim bench judges each probe at both ends of that window, so its residual includes this error. If you need the residual lower, let the sequencer wait longer after a change of sign, or give the DAC diode a standing current so that it never runs at a few units.

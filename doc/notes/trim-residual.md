@@ -23,7 +23,7 @@ Two smaller parts remain with a long wait.
 
 ## Fix
 
-The driver now judges each probe over the sequencer's window, with a warm-up cycle and two counted cycles 72 ns after the code change and again ending 236 ns after it, at reltol = 1e-4. The residual then meets 5 mV on all ten typical samples (schematic, `signoff sim signoff/slice.toml trim --corner typical --samples 10 -j 2`).
+The driver was changed to judge each probe over the sequencer's window as it then stood, with a warm-up cycle and two counted cycles 72 ns after the code change and again ending 236 ns after it, at reltol = 1e-4. The residual then met 5 mV on all ten typical samples (schematic, `signoff sim signoff/slice.toml trim --corner typical --samples 10 -j 2`).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
