@@ -485,3 +485,31 @@ a 5 % derate. The failures met on the way are below, each with its note.
      - high
      - 4 um between core and die (``CORE_MARGIN``).
      - ``flow`` (logic_routed). Note Flow pins beside the power grid.
+
+Training and reset
+------------------
+
+Two later findings came from running the logic with large slicer offsets and from reading the datasheet
+against the demux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - +40 mV on every even_plus slicer left thresholds up to 45 mV off their own eyes: each probe seeded its
+       checker from bits decided against the other eye.
+     - medium
+     - One seed at zero thresholds, kept through both searches.
+     - ``logic`` (offset_trim), ``trim``.
+   * - V2
+     - The datasheet had every lane input from the byte logic, but the demux ring leaves a wrong cycle only
+       through ``rst_n``.
+     - low
+     - Datasheet: hold ``rst_n`` low 15 strobe cycles with the strobe running.
+     - ``demux`` bench.

@@ -18,9 +18,9 @@ IREF -> bias (en gates the CTLE and DAC tails) -> nbias_ctle, nbias_dac, nbias_r
 ```
 
 The training logic (`rtl/`, described in `doc/logic.md`) serves one byte of eight DQ slices. It tunes the
-replica loop, searches the strobe delay and the CTLE preset, trims the four thresholds of every DQ in its
-conditioned eye, aligns each DQ's words by slip and swap in the demux, and captures the byte on one word-clock
-edge. The bit-level model (`model/`) runs a byte of eight slices on parameters that it measures from the
+replica loop, searches the strobe delay and the CTLE preset, trims each threshold of every DQ to the middle
+of its own slicer's conditioned eye, aligns each DQ's words by slip and swap in the demux, and captures the
+byte on one word-clock edge. The bit-level model (`model/`) runs a byte of eight slices on parameters that it measures from the
 transistor netlists of the corner, and the logic is trained against it in Icarus through cocotb. The
 transistor lane then runs on the codes that this training found.
 
@@ -136,7 +136,7 @@ A single bench runs at one corner with `signoff sim signoff/slice.toml BENCH --c
 | `channel/` | board, package and pin models and their generator |
 | `layout/` | Magic script that draws the CTLE from the kit's device cells, and the script of its picture |
 | `flow/` | the byte logic's OpenROAD flow script, its configuration and constraints (`make flow`) |
-| `benches/` | ngspice decks; `benches/model/` for the model's block parameters, `benches/crossed/` for the crossed corners, `benches/trim/` for the trim bench's search driver |
+| `benches/` | ngspice decks; `benches/model/` for the model's block parameters, `benches/crossed/` for the crossed corners, `benches/trim/` for the trim bench's driver around the training sequencer |
 | `rtl/` | SystemVerilog of the byte logic |
 | `tb/` | cocotb bench of the logic around the model, its training entry point, the Icarus reset test |
 | `model/` | the byte model, block measurements, latency and idle exit, long runs, the `model` and `lane` scripts, plots |

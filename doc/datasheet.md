@@ -27,15 +27,20 @@ the replica loop and the clock load of the other seven slices.
 | `wclk` | in | word clock of the replica loop |
 | `preset[2:0]`, `half`, `cap[4:0]`, `en`, `odt_n` | in | CTLE preset, half-speed mode, CTLE bank code, bias enable, termination enable |
 | `tep`, `ten`, `top`, `ton` (8 bits each) | in | threshold codes of the even and odd p and n slicers, sign and magnitude |
-| `force[1:0]`, `slip`, `swap`, `rst_n` | in | DFE override, word slip and swap, demux reset |
+| `force[1:0]`, `slip`, `swap` | in | DFE override, word slip and swap |
+| `rst_n` | in | demux reset, low active, driven by your system and not by the byte logic (see below) |
 | `dly[6:0]`, `clk_en` | in | strobe delay code, slicer clock enable |
 | `tcap[4:0]` | in | replica bank code |
 | `up_rise`, `up_fall` | out | replica comparator decisions, 1 asks for more capacitance |
 | `word[15:0]`, `wclk_rx`, `wclk_q` | out | demux word, its load clock and the load clock two strobe cycles later |
 | `vdd_slice`, `vdd_strobe`, `vdd_tune`, `vddq`, `vterm`, `vss` | supply | 1.8 V ±5 % core supplies, VDDQ, termination rail, ground |
 
-Every digital input of the lane comes from the byte logic, whose ports are listed in the byte logic
-document. VREF and IREF come from outside the IP: VREF at the middle of the DQ swing, IREF as a 20 µA current.
+Every digital input of the lane but `rst_n` comes from the byte logic, whose ports are listed in the byte
+logic document. Hold `rst_n` low for at least 15 strobe cycles while the strobe runs, and release it before
+you start a training. The demux's divide-by-8 ring is not self-correcting, and only `rst_n` moves it out of a
+wrong cycle, so a reset released before the DRAM drives the strobe can leave a DQ loading its words in the
+wrong cycle. The demux bench holds `rst_n` low for 15 strobe cycles with the strobe running, at every corner.
+VREF and IREF come from outside the IP: VREF at the middle of the DQ swing, IREF as a 20 µA current.
 
 ## Registers
 
@@ -55,8 +60,9 @@ is in the byte logic document (Registers). The ones you use in operation are the
 ## Operation
 
 After reset, write CONTROL with bit 0 set (and bit 1 for half speed). The logic tunes the replica loop, then
-searches the strobe delay and the CTLE preset on PRBS7 with the DFE off, trims the four thresholds of every
-DQ in its conditioned eye, centres the strobe delay again, aligns every DQ on the word pattern 0x00FF by slip
+searches the strobe delay and the CTLE preset on PRBS7 with the DFE off, trims each of the four thresholds
+of every DQ to the middle of its own slicer's conditioned eye, which takes up that slicer's offset, centres
+the strobe delay again, aligns every DQ on the word pattern 0x00FF by slip
 and swap, and checks the byte on PRBS7. The logic tells the DRAM which pattern to send on its `pattern`
 output. A full-speed training takes about 9,200 word clocks (92 µs) on the model. When STATUS shows done
 without fail, `rx_valid` rises and `rx_word` carries the byte, every DQ registered in the same cycle.
