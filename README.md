@@ -27,8 +27,8 @@ transistor lane then runs on the codes that this training found.
 ## Results
 
 The run that made each figure is named beside it. "CI" is `signoff run signoff/slice.toml` and `signoff run
-signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit 57f8469 (2026-12-22), on eight cores with
-nothing else running but three plot scripts of a few seconds each (see "CI time" below). The datasheet
+signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit 1b4938d (2026-12-22), on eight cores with
+nothing else running (see "CI time" below). The datasheet
 (`doc/datasheet.md`) gives the same figures as a user guide, with the ports, registers and modes. In the slice configuration the lane bench measures
 the blocks, trains the logic on the model and runs the transistor lane on the trained codes; the model bench
 runs the byte model on the parameters measured from the same netlists. Figures marked "extracted" come from
@@ -42,9 +42,9 @@ OpenROAD flow.
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane on trained codes (prbs_typical, prbs_every_corner) | 0 | 0 | 0 | 0 | schematic, extracted CTLE; lane bench of the CI run; words sampled on the trained edge, stable for 200 ps either side, compared at the latency the model predicts |
 | Bits compared in the lane (prbs_bits) | ≥ 128 | 144 | 144 | 144 | schematic, extracted CTLE; CI |
-| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 531.6 mV | 532.3 mV | 518.9 mV | schematic, extracted CTLE; lane bench of the CI run |
-| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 0.19 % (532.6 mV) | 0.26 % (530.9 mV) | 2.42 % (506.3 mV) | model against the lane (schematic, extracted CTLE); CI |
-| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.53 | 3.10 | 4.09 | schematic, extracted CTLE; CI, over the compared words |
+| Eye at the slicer input, no DFE credit (eye_height_slow) | ≥ 90 mV at slow | 531.6 mV | 532.3 mV | 515.5 mV | schematic, extracted CTLE; lane bench of the CI run |
+| Model eye against the lane (model_eye_agreement) | ≤ 20 % | 0.19 % (532.6 mV) | 0.26 % (530.9 mV) | 2.15 % (504.5 mV) | model against the lane (schematic, extracted CTLE); CI |
+| Receive energy (receive_energy, stretch) | ≤ 15 (10) pJ/bit at typical | 3.53 | 3.10 | 4.08 | schematic, extracted CTLE; CI, over the compared words |
 | CTLE boost of the lowest preset at 800 MHz (ctle_boost_lowest) | ≤ 1 dB at slow | 0.571 | 0.846 | 0.396 | extracted CTLE; slow from the `ctle` bench of the slice configuration (CTLE with four slicers), typical and fast from the `ctle` bench of the CTLE configuration (four slicer inputs as load), which gives 0.846 at slow as well; CI |
 | CTLE boost of the highest preset at 800 MHz (ctle_boost_highest) | ≥ 6 dB at slow | 7.693 | 6.886 | 7.672 | extracted CTLE; sources as in the row above; CI |
 | CTLE input pair above saturation, pad from 0.72 V to VDDQ (ctle_input_saturation, own row) | ≥ 0 mV | 21.5 | 15.7 | 23.6 | extracted CTLE, `ctle_headroom` bench of the CI run; the schematic gives 31.5, 23.5 and 35.6 mV |
@@ -58,18 +58,19 @@ OpenROAD flow.
 | Tuned replica RC, 50 MHz (replica_rc_half_speed) | 8.372 to 9.828 ns | 9.139 | 9.091 | 9.020 | schematic, CI; codes 12, 4 and 23 |
 | Tuned replica RC over five mismatch samples (replica_rc_mismatch) | 4.186 to 4.914 ns | 4.496 to 4.627 | | | schematic, CI, fixed seeds |
 | Replica comparator offset over 16 mismatch samples (replica_comparator_offset, own row) | ≤ 10 mV (1σ) | 6.08 | | | schematic, CI |
-| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 15, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, CI |
+| Logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, ≥ 5 cases, 0 unknown bits | 0, 16, 0 | | | RTL in Icarus against the model on `model/params_typical.json`, CI |
 | Channel loss at 800 MHz (channel_loss) | 4.5 to 6 dB | 5.046 | 5.048 | 5.044 | channel model with 200 fF pad and DRAM pin, CI |
 | Write driver legs at half VDDQ (write_pullup, write_pulldown) | 30 to 50 Ω | 37.6, 38.0 | 46.1, 47.5 | 31.6, 31.5 | schematic, CI |
 | Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, CI |
-| Trim residual after the logic's search, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 4.375 | 4.625 | 3.375 | schematic; typical from the CI run, which runs the samples at typical only; slow and fast from `signoff sim signoff/slice.toml trim --corner slow,fast --samples 10` on commit 476c92e, whose slicer and trim bench differ from today's only in names and comments |
-| Logic flow (logic_setup_slack, logic_hold_slack, logic_routed) | ≥ 0 ns, ≥ 0 ns, 0 | | +0.208 ns setup, +0.111 ns hold | +2.100 ns setup, +0.108 ns hold | `flow` bench of the CI run (stock OpenROAD flow on sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate, each corner timed alone on wires extracted with the matching RC rules): 0 DRC violations after detailed routing, 18,780 cells, 356,217 µm² of core, 1,892 s of wall time on eight threads beside the CI's simulations |
+| Trim residual through the training sequencer's probes, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 8.625 (2.375 to 8.625) | 9.875 (5.125, 9.875) | 7.875 (1.875, 7.875) | schematic, four slicers trained by the sequencer and its checkers in d_cosim on conditioned eyes 240 mV high; typical from the 10 samples of the CI run, 2 of them above 5 mV; slow and fast from samples 1 and 2 (`signoff sim signoff/slice.toml trim --corner slow,fast --samples 2`, commit 976718e); missed, listed in `signoff/pending` (note Threshold trim and the checker's seed) |
+| Logic flow (logic_setup_slack, logic_hold_slack, logic_routed) | ≥ 0 ns, ≥ 0 ns, 0 | | +0.240 ns setup, +0.146 ns hold | +2.155 ns setup, +0.138 ns hold | `flow` bench of the CI run (stock OpenROAD flow on sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate, each corner timed alone on wires extracted with the matching RC rules): 0 DRC violations after detailed routing, 18,925 cells, 357,039 µm² of core, 1,922 s of wall time on eight threads beside the CI's simulations |
 
-CI time: the clean-clone run of commit 57f8469 (`bash .ci/run` with an empty HOME, 2026-12-22) took 3,945 s (65.8 minutes) on eight cores against the 60-minute aim, which is not met and is listed
-in `signoff/pending`. Its slice sign-off spent 3,390 s on the rows and 523 s on the three planted faults, which
-run after them. In that run sign-off started the benches in the order of the locked rows, so the flow, whose rows come last,
-started 25.5 minutes into the run and took 1,892 s on eight threads beside the other simulations. The lane ran at
-2.9 to 3.4 CPU-seconds per UI under that load (1,115 to 1,401 CPU-s a corner).
+CI time: the clean-clone run of commit 1b4938d (`bash .ci/run` with an empty HOME, 2026-12-22) took 4,142 s
+(69.0 minutes) on eight cores against the 60-minute aim, which is not met and is listed in `signoff/pending`.
+Its slice sign-off spent 3,534 s on the rows and 571 s on the three planted faults, which run after them. The flow, whose rows come last, started about 24 minutes into the
+run and took 1,922 s on eight threads beside the other simulations. The ten trim samples took 759 to 1,094 s
+each, and the lane ran at 2.7 to 3.3 CPU-seconds per UI (1,019 to 1,379 CPU-s a corner). The clean-clone run of
+the commit before the trim bench went through the training sequencer (57f8469) took 3,945 s.
 
 Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
 and ngspice devices are silent in a transient. Error rates from the model are estimates that assume 2 mV rms
@@ -77,7 +78,7 @@ noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at t
 specification holds it (some only at slow or typical, as the rows say), and its figures are the ones that gate.
 
 The eyes below are folded by `model/plot_eye.py --run` from the slicer input of the typical and slow lane runs
-of the CI run (commit 57f8469, schematic with the extracted CTLE), over the same stretch and at the same
+of the CI run (commit 1b4938d, schematic with the extracted CTLE), over the same stretch and at the same
 sampling instants that the lane bench reads, so their titles give the bench's eye figures. The training trace
 is drawn by `model/plot_training.py` from the typical training that the same lane run made on the model. The
 margin scan is drawn by `model/plot_margin.py` from the slow model bench of the same run (its parameters and

@@ -77,3 +77,22 @@ limit of a run. The driver now trains the n slicers in the p search of DQ1, on t
 negated codes and inverted decisions, which gives each n slicer the code and the input levels of its own
 n search in one search of 39 probes. An n slicer's code can then lie one step from its own search's,
 because a middle between two codes is rounded the other way.
+
+## Residual on the new bench
+
+The clean-clone CI run of commit 1b4938d ran the ten typical samples. The worst residuals were 2.375,
+8.625, 7.375, 2.875, 2.625, 4.375, 2.875, 3.375, 3.375 and 3.625 mV (samples 1 to 10), so the row
+threshold_trim_residual is missed on samples 2 (odd_minus) and 3 (even_plus). Samples 1 and 2 gave 5.125 and
+9.875 mV at slow and 1.875 and 7.875 mV at fast (`signoff sim signoff/slice.toml trim --corner slow,fast
+--samples 2`). The earlier bench gave 4.375 mV at worst over the same ten typical samples.
+
+On typical sample 2, odd_minus trains to code −4 and trips at −18.375 mV against −27 mV. Its passing range
+runs from code −47 to +38, and both edges fit an offset of about −14 mV with the model's DAC table, but at
+code −4 the slicer trips as if its offset were about −7 mV. The earlier bench, whose 80 mV eyes kept the
+edges within about 20 codes of the middle, put it at code −7 and 1.125 mV. So on some samples a slicer's
+threshold does not follow its code over ±40 codes, and a wider eye moves the middle code. Sample 3's worst slicer is a p slicer, trained by its own search, so the n slicers' mirrored search is not the
+cause either. Holding every
+slicer at a 0 decision before the trip steps, as the earlier bench did, gave the same trips, so the trip
+measurement's history is not the cause. Whether the DAC's bit weights or the slicer's large-signal transfer
+is at fault has not been traced, and no attempt to mend it has been made. The lane's own eye is about 530 mV
+high, which puts the edges further out still. The row stays in `signoff/pending` with these figures.
