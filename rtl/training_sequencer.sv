@@ -576,8 +576,7 @@ module training_sequencer (
                             state <= S_THRESHOLD_END;
                         end else begin
                             probe_go       <= 1'b1;
-                            probe_redecide <= dly_moved;
-                            dly_moved      <= 1'b0;
+                            probe_redecide <= 1'b0;
                             state          <= S_THRESHOLD_WAIT;
                         end
                     end

@@ -43,17 +43,25 @@ module checker_test;
         return bit_out;
     endfunction
 
-    // Count the flipped bits that the condition counts, by phase
-    task automatic count_flips(input logic [15:0] sent, input logic [15:0] flips, input logic previous,
-                               inout int want_even, inout int want_odd);
-        logic earlier;
-        logic counted;
+    // Send the next PRBS7 word with some bits flipped, counting the flips
+    // that the condition counts, by phase
+    task automatic send_word(input logic [15:0] flips, inout logic previous, inout int want_even,
+                             inout int want_odd);
+        logic [15:0] sent;
+        logic        earlier;
+        logic        counted;
+        for (int i = 0; i < 16; i++)
+            sent[i] = next_bit();
         for (int i = 0; i < 16; i++) begin
             earlier = (i == 0) ? previous : sent[i - 1];
             counted = condition == 2'd0 || (condition == 2'd1 && earlier) || (condition == 2'd2 && !earlier);
             if (flips[i] && counted && ((i % 2 == 1) == swap)) want_even++;
             if (flips[i] && counted && ((i % 2 == 1) != swap)) want_odd++;
         end
+        previous = sent[15];
+        word     = sent ^ flips;
+        valid    = 1'b1;
+        @(negedge clk) valid = 1'b0;
     endtask
 
     initial begin
@@ -77,14 +85,8 @@ module checker_test;
 
             // a seed word, then words with random flipped bits
             for (int index = 0; index < 12; index++) begin
-                for (int i = 0; i < 16; i++)
-                    sent[i] = next_bit();
                 flips = (index == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
-                count_flips(sent, flips, previous, want_even, want_odd);
-                previous = sent[15];
-                word     = sent ^ flips;
-                valid    = 1'b1;
-                @(negedge clk) valid = 1'b0;
+                send_word(flips, previous, want_even, want_odd);
             end
             if (error_even != (want_even > 0) || error_odd != (want_odd > 0) || bad_seed) begin
                 errors++;
@@ -101,12 +103,7 @@ module checker_test;
         swap      = 1'b0;
         @(negedge clk) clear = 1'b1;
         @(negedge clk) clear = 1'b0;
-        for (int i = 0; i < 16; i++)
-            sent[i] = next_bit();
-        previous = sent[15];
-        word     = sent;
-        valid    = 1'b1;
-        @(negedge clk) valid = 1'b0;
+        send_word(16'h0, previous, want_even, want_odd);
         keep = 1'b1;
         for (int trial = 0; trial < 100; trial++) begin
             condition = 2'($urandom_range(0, 2));
@@ -123,15 +120,9 @@ module checker_test;
             want_even = 0;
             want_odd  = 0;
             for (int index = 0; index < 6; index++) begin
-                for (int i = 0; i < 16; i++)
-                    sent[i] = next_bit();
                 flips = (index == 0 && trial % 4 == 0) ? 16'($urandom)
                       : (trial % 2 == 0) ? 16'h0 : 16'($urandom) & 16'($urandom) & 16'($urandom);
-                count_flips(sent, flips, previous, want_even, want_odd);
-                previous = sent[15];
-                word     = sent ^ flips;
-                valid    = 1'b1;
-                @(negedge clk) valid = 1'b0;
+                send_word(flips, previous, want_even, want_odd);
             end
             if (error_even != (want_even > 0) || error_odd != (want_odd > 0) || !seeded || bad_seed) begin
                 errors++;

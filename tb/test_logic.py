@@ -127,11 +127,11 @@ def step_lengths(loop):
     return {step: end - begin for (step, begin), (_, end) in zip(starts, starts[1:])}
 
 
-async def trained_loop(dut, half=False, byte=None, **options):
+async def trained_loop(dut, half=False, byte=None, observers=(), **options):
     byte = byte or model(half)
     loop = ByteLoop(dut, byte, half=half, seed=SEED, log=log, **options)
     loop.step_starts = []
-    loop.observers.append(step_watch)
+    loop.observers += [step_watch, *observers]
     await loop.reset()
     ended = await loop.train(limit=TRAIN_LIMIT)
     codes = await loop.codes()
@@ -413,7 +413,8 @@ def conditioned_edges(byte, preset, dly, dq):
 
 def dac_code(byte, threshold_mv):
     """Fractional DAC code of a threshold, through the model's DAC table."""
-    return float(np.interp(threshold_mv, byte._dac_table, np.arange(-127, 128)))
+    codes = np.arange(-127, 128)
+    return float(np.interp(threshold_mv, [byte.dac(code) for code in codes], codes))
 
 
 @cocotb.test()
@@ -435,11 +436,7 @@ async def offset_trim(dut):
             if STEPS.get(loop.state["step"]) in ("threshold_p", "threshold_n"):
                 searched[STEPS[loop.state["step"]]] = (loop.controls["preset"], loop.controls["dly"])
 
-        loop = ByteLoop(dut, byte, seed=SEED, log=log)
-        loop.observers.append(watch)
-        await loop.reset()
-        ended = await loop.train(limit=TRAIN_LIMIT)
-        codes = await loop.codes()
+        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[watch])
         problems = training_verdict(loop, codes, ended)
         if set(searched) != {"threshold_p", "threshold_n"} or len(set(searched.values())) != 1:
             problems.append(f"threshold searches at {searched}")

@@ -62,6 +62,8 @@ module trim_top #(
     localparam logic [4:0] ODD_FULL    = 5'b00110;
     localparam logic [4:0] EVEN_SEARCH = 5'b01010;
     localparam logic [4:0] ODD_SEARCH  = 5'b00110;
+    localparam int FULL_CYCLES = 5;
+    localparam int SEARCH_CYCLES = 4;
 
     localparam logic [3:0] STEP_DELAY = 4'd3;
     localparam logic [3:0] STEP_THRESHOLD_N = 4'd5;
@@ -84,7 +86,8 @@ module trim_top #(
     logic         trained_fail;
     logic [3:0]   fail_code;
     logic [3:0]   step;
-    logic [6:0]   lfsr;
+    logic [6:0]   sent_state;
+    logic [15:0]  sent_word;
     logic         sent_last;
     logic         decided_last;
     logic [3:0]   early [4];
@@ -96,6 +99,7 @@ module trim_top #(
     logic [31:0]  slicer_codes;
     logic [31:0]  codes;
     logic         cleared;
+    logic         clearing;
     logic         late_measured;
     int           ticks_since;
     int           changes;
@@ -187,13 +191,11 @@ module trim_top #(
     assign trip_odd_plus   = 8'(trip[2]);
     assign trip_odd_minus  = 8'(trip[3]);
 
-    // next bit of x^7 + x^6 + 1, as the DRAM sends it
-    function automatic logic next_bit();
-        logic bit_out;
-        bit_out = lfsr[6] ^ lfsr[5];
-        lfsr    = {lfsr[5:0], bit_out};
-        return bit_out;
-    endfunction
+    // PRBS7 words as the DRAM sends them
+    prbs7 pattern (
+        .state (sent_state),
+        .word  (sent_word)
+    );
 
     // whether the last window presented a slicer this previous and present
     // bit, and its decision
@@ -218,8 +220,8 @@ module trim_top #(
         logic [1:0]  plus;
         logic [1:0]  minus;
         logic        in_window;
-        for (int i = 0; i < 16; i++)
-            sent[i] = next_bit();
+        sent       = sent_word;
+        sent_state = sent_word[15:9];
         for (int i = 0; i < 16; i++) begin
             earlier       = (i == 0) ? sent_last : sent[i - 1];
             plus          = noted((i % 2) * 2, earlier, sent[i]);
@@ -388,7 +390,7 @@ module trim_top #(
         done          = 1'b0;
         fail          = 1'b0;
         complete      = 1'b0;
-        lfsr          = 7'h5B;
+        sent_state    = 7'h5B;
         sent_last     = 1'b0;
         decided_last  = 1'b0;
         cleared       = 1'b0;
@@ -411,7 +413,7 @@ module trim_top #(
         codes   = slicer_codes;
         changed = $realtime;
         #(changed + HOLD_NS - 1.25 - $realtime);
-        run_window(5, EVEN_FULL, ODD_FULL);
+        run_window(FULL_CYCLES, EVEN_FULL, ODD_FULL);
         for (int i = 0; i < 4; i++) begin
             early[i]       = measured[i];
             early_known[i] = known[i];
@@ -437,7 +439,7 @@ module trim_top #(
                 late_measured = 1'b0;
                 ticks_since   = 0;
                 #(changed + FIRST_NS - 1.25 - $realtime);
-                run_window(4, EVEN_SEARCH, ODD_SEARCH);
+                run_window(SEARCH_CYCLES, EVEN_SEARCH, ODD_SEARCH);
                 for (int i = 0; i < 4; i++) begin
                     early[i]       = measured[i];
                     early_known[i] = known[i];
@@ -451,8 +453,8 @@ module trim_top #(
                         late_known[i] = early_known[i];
                     end
                 end else begin
-                    #(changed + LAST_NS - 3 * 1.25 - 0.625 - $realtime);
-                    run_window(4, EVEN_SEARCH, ODD_SEARCH);
+                    #(changed + LAST_NS - (SEARCH_CYCLES - 1) * 1.25 - 0.625 - $realtime);
+                    run_window(SEARCH_CYCLES, EVEN_SEARCH, ODD_SEARCH);
                     for (int i = 0; i < 4; i++) begin
                         late[i]       = measured[i];
                         late_known[i] = known[i];
@@ -462,12 +464,9 @@ module trim_top #(
                 $display("trim: step %0d, codes %h, decisions %h %h %h %h then %h %h %h %h", step, codes,
                          early[0], early[1], early[2], early[3], late[0], late[1], late[2], late[3]);
             end
-            if (check_clear) begin
-                step_logic();
-                cleared = 1'b1;
-            end else begin
-                step_logic();
-            end
+            clearing = check_clear;
+            step_logic();
+            cleared = cleared || clearing;
         end
 
         // let the trained p codes reach thr
