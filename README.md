@@ -27,8 +27,9 @@ transistor lane then runs on the codes that this training found.
 ## Results
 
 The run that made each figure is named beside it. "CI" is `signoff run signoff/slice.toml` and `signoff run
-signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit 1b4938d (2026-12-22), on eight cores with
-nothing else running (see "CI time" below). The datasheet
+signoff/ctle.toml` inside `bash .ci/run` on a clean clone of commit fb067fe (2026-12-22), on eight cores with
+nothing else running (see "CI time" below). Every figure of that run equals the one of the clean-clone run of
+commit 1b4938d, which the plots come from, except the logic flow's, whose netlist the later commit changed. The datasheet
 (`doc/datasheet.md`) gives the same figures as a user guide, with the ports, registers and modes. In the slice configuration the lane bench measures
 the blocks, trains the logic on the model and runs the transistor lane on the trained codes; the model bench
 runs the byte model on the parameters measured from the same netlists. Figures marked "extracted" come from
@@ -63,14 +64,16 @@ OpenROAD flow.
 | Write driver legs at half VDDQ (write_pullup, write_pulldown) | 30 to 50 Ω | 37.6, 38.0 | 46.1, 47.5 | 31.6, 31.5 | schematic, CI |
 | Demux word order, swap, slip, idle, wclk_q (own rows) | 0 | 0 | 0 | 0 | schematic, CI |
 | Trim residual through the training sequencer's probes, over mismatch (threshold_trim_residual) | ≤ 5 mV on 10 samples | 8.625 (2.375 to 8.625) | 9.875 (5.125, 9.875) | 7.875 (1.875, 7.875) | schematic, four slicers trained by the sequencer and its checkers in d_cosim on conditioned eyes 240 mV high; typical from the 10 samples of the CI run, 2 of them above 5 mV; slow and fast from samples 1 and 2 (`signoff sim signoff/slice.toml trim --corner slow,fast --samples 2`, commit 976718e); missed, listed in `signoff/pending` (note Threshold trim and the checker's seed) |
-| Logic flow (logic_setup_slack, logic_hold_slack, logic_routed) | ≥ 0 ns, ≥ 0 ns, 0 | | +0.240 ns setup, +0.146 ns hold | +2.155 ns setup, +0.138 ns hold | `flow` bench of the CI run (stock OpenROAD flow on sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate, each corner timed alone on wires extracted with the matching RC rules): 0 DRC violations after detailed routing, 18,925 cells, 357,039 µm² of core, 1,922 s of wall time on eight threads beside the CI's simulations |
+| Logic flow (logic_setup_slack, logic_hold_slack, logic_routed) | ≥ 0 ns, ≥ 0 ns, 0 | | +0.183 ns setup, +0.154 ns hold | +2.140 ns setup, +0.129 ns hold | `flow` bench of the CI run (stock OpenROAD flow on sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate, each corner timed alone on wires extracted with the matching RC rules): 0 DRC violations after detailed routing, 19,486 cells, 359,495 µm² of core, 2,073 s of wall time on eight threads beside the CI's simulations |
 
-CI time: the clean-clone run of commit 1b4938d (`bash .ci/run` with an empty HOME, 2026-12-22) took 4,142 s
-(69.0 minutes) on eight cores against the 60-minute aim, which is not met and is listed in `signoff/pending`.
-Its slice sign-off spent 3,534 s on the rows and 571 s on the three planted faults, which run after them. The flow, whose rows come last, started about 24 minutes into the
-run and took 1,922 s on eight threads beside the other simulations. The ten trim samples took 759 to 1,094 s
-each, and the lane ran at 2.7 to 3.3 CPU-seconds per UI (1,019 to 1,379 CPU-s a corner). The clean-clone run of
-the commit before the trim bench went through the training sequencer (57f8469) took 3,945 s.
+CI time: the clean-clone run of commit fb067fe (`bash .ci/run` with an empty HOME, 2026-12-22) took 4,446 s
+(74.1 minutes) on eight cores against the 60-minute aim, which is not met and is listed in `signoff/pending`.
+Its slice sign-off spent 3,977 s on the rows and 437 s on the three planted faults, which run after them. The
+flow, whose rows come last, started about 29 minutes into the run and took 2,073 s on eight threads beside the
+other simulations. The ten trim samples took 915 to 1,138 s each, and the lane ran at 3.3 to 4.1 CPU-seconds
+per UI (1,239 to 1,701 CPU-s a corner). The same machine ran the run of 1b4938d in 4,142 s, with the lane at
+2.7 to 3.3 CPU-seconds per UI, and the run of 57f8469, before the trim bench went through the training
+sequencer, in 3,945 s.
 
 Every transistor run above is short: 144 compared bits prove only that the lane works at the trained codes,
 and ngspice devices are silent in a transient. Error rates from the model are estimates that assume 2 mV rms
@@ -78,7 +81,7 @@ noise and 10 ps rms jitter. The CI run of the clean clone repeats every row at t
 specification holds it (some only at slow or typical, as the rows say), and its figures are the ones that gate.
 
 The eyes below are folded by `model/plot_eye.py --run` from the slicer input of the typical and slow lane runs
-of the CI run (commit 1b4938d, schematic with the extracted CTLE), over the same stretch and at the same
+of the clean-clone CI run of commit 1b4938d (schematic with the extracted CTLE), over the same stretch and at the same
 sampling instants that the lane bench reads, so their titles give the bench's eye figures. The training trace
 is drawn by `model/plot_training.py` from the typical training that the same lane run made on the model. The
 margin scan is drawn by `model/plot_margin.py` from the slow model bench of the same run (its parameters and

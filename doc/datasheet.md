@@ -83,7 +83,7 @@ mode is changed during idle, the exit uses the new mode's count.
 
 ## Characteristics
 
-Every figure below comes from one clean-clone CI run of commit 1b4938d (`bash .ci/run`, which runs
+Every figure below comes from one clean-clone CI run of commit fb067fe (`bash .ci/run`, which runs
 `signoff run signoff/slice.toml` and `signoff run signoff/ctle.toml`), unless the row names another run.
 The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, res and cap high) and fast (ff,
 1.89 V, −20 °C, res and cap low). "Lane" is the transistor lane (every block on its schematic netlist, the
@@ -123,17 +123,18 @@ extracted with the PDK's matching RC rules. In the same CI run:
 
 | Figure | Limit | Slow | Fast |
 |---|---|---|---|
-| Worst setup slack | ≥ 0 ns | +0.240 ns | +2.155 ns |
-| Worst hold slack | ≥ 0 ns | +0.146 ns | +0.138 ns |
+| Worst setup slack | ≥ 0 ns | +0.183 ns | +2.140 ns |
+| Worst hold slack | ≥ 0 ns | +0.154 ns | +0.129 ns |
 | DRC violations after detailed routing | 0 | 0 | |
-| Cells (without fill, tap and decap) | | 18,925 | |
-| Core area | | 357,039 µm² | |
-| Flow wall time on eight threads, beside the CI's simulations | 25 min budget | 32.0 min | |
+| Cells (without fill, tap and decap) | | 19,486 | |
+| Core area | | 359,495 µm² | |
+| Flow wall time on eight threads, beside the CI's simulations | 25 min budget | 34.6 min | |
 
 ## Plots
 
-The eyes are folded from the slicer input of the typical and slow lane runs of the CI run (extracted CTLE)
-over the stretch the lane bench reads. The training trace is the typical training on the model that the same
+The eyes are folded from the slicer input of the typical and slow lane runs of the clean-clone CI run of
+commit 1b4938d (extracted CTLE), whose lane and model figures equal those above, over the stretch the lane
+bench reads. The training trace is the typical training on the model that the same
 lane run made. The margin scan is the byte model at slow on the parameters and codes of the same run.
 
 ![Eye at the slicer input, typical corner](plots/eye_typical.png)
@@ -179,5 +180,5 @@ Each item below is listed in `signoff/pending`, which CI prints, with its figure
 | Bias wake (30 ns budget) | the slicer thresholds at codes ±64 settle in 37 to 51 ns. Idle exit still meets 150 ns. |
 | Crossed corners | the misses in the table above, and the model and the lane at the two extreme crossings. |
 | Kept-code span and supply sensitivity | not characterised. |
-| Flow time budget | 32.0 minutes on eight threads in the CI run, beside the CI's simulations, against 25 minutes on eight cores; the flow meets its timing and routing rows. |
+| Flow time budget | 34.6 minutes on eight threads in the CI run, beside the CI's simulations, against 25 minutes on eight cores; the flow meets its timing and routing rows. |
 | Idle entry and exit near the retiming edge | covered only by the demux bench, not on clk_buf and demux together. |
