@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
 CASES = ["full_speed_training", "idle", "idle_mode_change", "byte_word_tie", "ctle_register", "half_speed_training", "delay_sweep",
-         "offset_trim", "tune_end", "stuck_comparator", "tune_spread_fast_end", "no_eye", "timeout", "search_unit", "checker_unit", "capture_unit"]
+         "offset_trim", "offset_trim_fast", "tune_end", "stuck_comparator", "tune_spread_fast_end", "no_eye", "timeout", "search_unit", "checker_unit", "capture_unit"]
 
 # unit tests in Icarus: case, testbench, the count it prints
 UNIT_TESTS = [("search_unit", "search_test.sv", "search_errors"),
@@ -69,7 +69,7 @@ def unit_test(folder, name, bench, figure):
             "seconds": round(time.time() - started, 1)}
 
 
-def cocotb_cases(folder, params):
+def cocotb_cases(folder, params, params_fast):
     """Verdicts of the cocotb cases by name."""
     from cocotb_tools.runner import get_runner
 
@@ -79,7 +79,7 @@ def cocotb_cases(folder, params):
     runner = get_runner("icarus")
     runner.build(sources=sources() + [str(TB / "byte_tb.sv")], hdl_toplevel="byte_tb", build_args=["-g2012"],
                  build_dir=folder / "sim_build", always=True)
-    environment = {"LOGIC_PARAMS": str(params), "LOGIC_RESULTS": str(results), "COCOTB_LOG_LEVEL": "WARNING",
+    environment = {"LOGIC_PARAMS": str(params), "LOGIC_PARAMS_FAST": str(params_fast), "LOGIC_RESULTS": str(results), "COCOTB_LOG_LEVEL": "WARNING",
                    "GPI_LOG_LEVEL": "WARNING",
                    "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT / "model"), os.environ.get("PYTHONPATH", "")])}
     try:
@@ -98,6 +98,8 @@ def main():
     parser = argparse.ArgumentParser(description="reset test and closed-loop cases of the byte logic")
     parser.add_argument("--params", default=str(ROOT / "model" / "params_typical.json"),
                         help="block parameters of the model (default: the committed typical set)")
+    parser.add_argument("--params-fast", default=str(ROOT / "model" / "params_fast.json"),
+                        help="block parameters of the fast corner, for the trim case there (default: the committed set)")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     args = parser.parse_args()
     folder = Path(args.out).resolve()
@@ -113,11 +115,12 @@ def main():
         verdicts[name] = unit_test(folder, name, bench, figure)
 
     params = Path(args.params)
-    if params.is_file():
-        log(f"running the closed-loop cases on {params}")
-        verdicts.update(cocotb_cases(folder, params))
+    params_fast = Path(args.params_fast)
+    if params.is_file() and params_fast.is_file():
+        log(f"running the closed-loop cases on {params}, the fast trim case on {params_fast}")
+        verdicts.update(cocotb_cases(folder, params, params_fast))
     else:
-        log(f"no model parameters at {params}, so no case can run")
+        log(f"no model parameters at {params} or {params_fast}, so no case can run")
 
     # Summary
     failures = 0

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from byte import LOCK_SHIFT_PER_MV, SLICERS, TARGET_RC_NS, ByteModel, load_params  # noqa: E402
 
 PARAMS = load_params(os.environ["LOGIC_PARAMS"])
+PARAMS_FAST = load_params(os.environ["LOGIC_PARAMS_FAST"])
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
 SEED = 1
 TRAIN_LIMIT = 30000
@@ -394,6 +395,9 @@ async def delay_sweep(dut):
 # Slicer offset taken up by the threshold trim, slicer by slicer
 
 TRIM_OFFSET_MV = 40.0
+FAST_OFFSET_SIGMA_MV = 26.6
+FAST_OFFSET_SEED = 2466
+FAST_LOW_OFFSET_MV = -72.0
 TRIM_LIMIT_MV = 5.0
 UNKNOWN_RESIDUAL = 127
 EYE_BITS = 1016
@@ -417,54 +421,70 @@ def dac_code(byte, threshold_mv):
     return float(np.interp(threshold_mv, [byte.dac(code) for code in codes], codes))
 
 
+def searched_codes(searched):
+    """Observer that records the preset and delay of the threshold searches."""
+    def watch(loop):
+        if STEPS.get(loop.state["step"]) in ("threshold_p", "threshold_n"):
+            searched[STEPS[loop.state["step"]]] = (loop.controls["preset"], loop.controls["dly"])
+    return watch
+
+
+def trim_problems(byte, codes, searched):
+    """Thresholds that miss the middle of their own slicer's conditioned eye, with the worst error in mV and the
+    error of every slicer. A threshold must lie within 5 mV and within its residual register of its middle,
+    and a register that reads unknown is a miss."""
+    problems = []
+    if set(searched) != {"threshold_p", "threshold_n"} or len(set(searched.values())) != 1:
+        return [f"threshold searches at {searched}"], 0.0, []
+    worst = 0.0
+    errors = []
+    preset, dly = searched["threshold_p"]
+    for dq in range(DQS):
+        eyes = conditioned_edges(byte, preset, dly, dq)
+        row = []
+        for slicer, name in enumerate(SLICERS):
+            code = codes["thr"][dq][slicer]
+            offset = byte.offsets_mv[dq][slicer]
+            low, high = eyes[slicer]
+            error = byte.dac(code) + offset - (low + high) / 2.0
+            middle_code = (dac_code(byte, low - offset) + dac_code(byte, high - offset)) / 2.0
+            register = codes["residual_steps"][dq][slicer]
+            worst = max(worst, abs(error))
+            row.append(round(float(error), 1))
+            if register == UNKNOWN_RESIDUAL:
+                problems.append(f"DQ{dq} {name}: code {code}, residual register unknown")
+            elif abs(code - middle_code) > register:
+                problems.append(f"DQ{dq} {name}: code {code} is {code - middle_code:+.2f} steps from its "
+                                f"eye's middle, the residual register says {register}")
+            if abs(error) > TRIM_LIMIT_MV:
+                problems.append(f"DQ{dq} {name}: code {code} is {error:+.1f} mV from its eye's middle")
+        errors.append(row)
+    return problems, worst, errors
+
+
+def silence_neighbours(byte):
+    """Zero the crosstalk, so that the slicer input repeats with PRBS7 and each probe's words hold every
+    sample of the eye; the middle is then exact, where crosstalk moves the eye's edges by a few mV."""
+    byte.xtalk_a = [np.zeros_like(row) for row in byte.xtalk_a]
+    byte.xtalk_b = [np.zeros_like(row) for row in byte.xtalk_b]
+
+
 @cocotb.test()
 async def offset_trim(dut):
     async def body(started):
         # Put +40 mV on the even_plus slicer of every DQ. Each trained threshold, with its slicer's offset,
         # must sit in the middle of that slicer's own conditioned eye at the preset and delay of the threshold
-        # search, within the specification's 5 mV and within its residual register. The neighbours are
-        # silenced, so that the slicer input repeats with PRBS7 and each probe's words hold every sample of
-        # the eye; the middle is then exact, where crosstalk moves the eye's edges by a few mV from one
-        # stretch of bits to the next.
+        # search.
         byte = model()
         byte.offsets_mv[:, 0] += TRIM_OFFSET_MV
-        byte.xtalk_a = [np.zeros_like(row) for row in byte.xtalk_a]
-        byte.xtalk_b = [np.zeros_like(row) for row in byte.xtalk_b]
+        silence_neighbours(byte)
         searched = {}
-
-        def watch(loop):
-            if STEPS.get(loop.state["step"]) in ("threshold_p", "threshold_n"):
-                searched[STEPS[loop.state["step"]]] = (loop.controls["preset"], loop.controls["dly"])
-
-        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[watch])
+        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[searched_codes(searched)])
         problems = training_verdict(loop, codes, ended)
-        if set(searched) != {"threshold_p", "threshold_n"} or len(set(searched.values())) != 1:
-            problems.append(f"threshold searches at {searched}")
-
-        worst = 0.0
-        errors = []
+        worst, errors = 0.0, []
         if not problems:
-            preset, dly = searched["threshold_p"]
-            for dq in range(DQS):
-                eyes = conditioned_edges(byte, preset, dly, dq)
-                row = []
-                for slicer, name in enumerate(SLICERS):
-                    code = codes["thr"][dq][slicer]
-                    offset = byte.offsets_mv[dq][slicer]
-                    low, high = eyes[slicer]
-                    error = byte.dac(code) + offset - (low + high) / 2.0
-                    middle_code = (dac_code(byte, low - offset) + dac_code(byte, high - offset)) / 2.0
-                    register = codes["residual_steps"][dq][slicer]
-                    worst = max(worst, abs(error))
-                    row.append(round(float(error), 1))
-                    if register == UNKNOWN_RESIDUAL:
-                        problems.append(f"DQ{dq} {name}: residual register unknown")
-                    elif abs(code - middle_code) > register:
-                        problems.append(f"DQ{dq} {name}: code {code} is {code - middle_code:+.2f} steps from its "
-                                        f"eye's middle, the residual register says {register}")
-                    if abs(error) > TRIM_LIMIT_MV:
-                        problems.append(f"DQ{dq} {name}: code {code} is {error:+.1f} mV from its eye's middle")
-                errors.append(row)
+            found, worst, errors = trim_problems(byte, codes, searched)
+            problems += found
         log(f"offset_trim: searched at {searched}, codes {codes['thr']}, threshold errors in mV, slicers "
             f"{', '.join(SLICERS)}: {errors}")
         record("offset_trim", not problems, "; ".join(problems) or
@@ -473,6 +493,36 @@ async def offset_trim(dut):
                f"{sorted({r for row in codes['residual_steps'] for r in row})} steps", started, loop)
 
     await guarded("offset_trim", body)
+
+
+@cocotb.test()
+async def offset_trim_fast(dut):
+    async def body(started):
+        # Train on the fast corner's blocks with slicer offsets of the transistors' mismatch spread, one p and
+        # one n slicer at the low end of it. The fast eye reaches furthest above VREF, so a search that runs
+        # into the top of the DAC range leaves part of an offset in place.
+        byte = ByteModel(PARAMS_FAST, seed=SEED, phase=0)
+        spread = np.random.default_rng(FAST_OFFSET_SEED)
+        byte.offsets_mv = spread.normal(0.0, FAST_OFFSET_SIGMA_MV, byte.offsets_mv.shape)
+        byte.offsets_mv[1, SLICERS.index("even_plus")] = FAST_LOW_OFFSET_MV
+        byte.offsets_mv[2, SLICERS.index("odd_minus")] = FAST_LOW_OFFSET_MV
+        silence_neighbours(byte)
+        searched = {}
+        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[searched_codes(searched)])
+        problems = training_verdict(loop, codes, ended)
+        worst, errors = 0.0, []
+        if not problems:
+            found, worst, errors = trim_problems(byte, codes, searched)
+            problems += found
+        ends = sum(abs(code) == 127 for row in codes["thr"] for code in row)
+        log(f"offset_trim_fast: searched at {searched}, codes {codes['thr']}, offsets "
+            f"{np.round(byte.offsets_mv, 1).tolist()}, threshold errors in mV: {errors}")
+        record("offset_trim_fast", not problems, "; ".join(problems) or
+               f"no code at an end of the DAC ({ends}), worst {worst:.2f} mV from the middle of its own eye, "
+               f"residual registers {sorted({r for row in codes['residual_steps'] for r in row})} steps",
+               started, loop)
+
+    await guarded("offset_trim_fast", body)
 
 
 # Calibrations that cannot succeed
