@@ -1,15 +1,16 @@
 Slicer design bench: clock to q, threshold transfer, power, input capacitance
-* Run: ngspice -b benches/slicer.sp HEADER build/cells/slicer.spice
+* Run: ngspice -b benches/slicer.sp HEADER build/cells/slicer.spice build/cells/bias.spice
 * (HEADER is a corner model header that sets vdd). Figures print as name = number.
 
 .param vcm=1.175 rsrc=1k
 
-* supply and dac bias (20 uA into the W=4 L=1 diode)
+* supply and the DAC bias from the bias cell, on a supply of its own so that the power is the slicer's
 vdd vdd 0 {vdd}
-iref vdd nbias 20u
-rref vdd nbias 1meg
-cref nbias 0 1p
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vdd_bias vddb 0 {vdd}
+iref vddb iref 20u
+rref vddb iref 1meg
+cref vddb iref 1p
+xbias iref vddb nbias_ctle nbias nbias_rx vddb 0 bias
 
 * 800 MHz clock with 30 ps edges, first rise at 0.3 ns
 vclk clk 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n) ac 0

@@ -1,14 +1,14 @@
 Slicer threshold DAC, static sweep of all codes
-* Run: ngspice -b benches/slicer_dac.sp HEADER build/cells/slicer.spice
+* Run: ngspice -b benches/slicer_dac.sp HEADER build/cells/slicer.spice build/cells/bias.spice
 * Operating point of the threshold voltage ap - an at every code from -127 to +127, clock held low.
 * The threshold follows ap - an through the matched threshold pair, so this sweep checks the order of
 * all 255 codes; benches/slicer.sp measures the thresholds themselves.
 
 vdd vdd 0 {vdd}
-iref vdd nbias 20u
-rref vdd nbias 1meg
-cref nbias 0 1p
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref vdd iref 20u
+rref vdd iref 1meg
+cref vdd iref 1p
+xbias iref vdd nbias_ctle nbias nbias_rx vdd 0 bias
 vclk clk 0 dc 0
 vcm cm 0 1.175
 rsp cm inp 1k

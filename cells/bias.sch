@@ -66,7 +66,6 @@ N 980 160 1020 160 {lab=pb}
 N 1020 160 1400 160 {lab=pb}
 N 1400 160 1780 160 {lab=pb}
 N 1780 160 2480 160 {lab=pb}
-N 2480 160 3180 160 {lab=pb}
 C {devices/lab_wire.sym} 1780 160 0 0 {name=l1 lab=pb}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 60 0 0 {name=MPD W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1020 30 1020 -40 {lab=vdd}
@@ -81,7 +80,7 @@ N 1400 30 1400 -40 {lab=vdd}
 N 1400 90 1400 160 {lab=pb}
 T {145 fF, holds pb against} 1430 50 0 0 0.2 0.2 {}
 T {supply steps} 1430 70 0 0 0.2 0.2 {}
-T {one 20 uA copy into each output diode} 1780 -160 0 0 0.3 0.3 {}
+T {one 20 uA copy into the CTLE and receiver diodes} 1780 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 60 0 0 {name=MP0 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1780 60 1780 160 {lab=pb}
 N 1820 30 1820 -40 {lab=vdd}
@@ -119,24 +118,25 @@ T {strobe receiver diode, never} 2590 310 0 0 0.2 0.2 {}
 T {gated, the strobe runs in idle} 2590 330 0 0 0.2 0.2 {}
 N 2520 220 2700 220 {lab=nbias_rx}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 60 0 0 {name=MP1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 3180 60 3180 160 {lab=pb}
+N 3180 60 3180 160 {lab=pv}
+C {devices/lab_wire.sym} 3180 160 0 0 {name=l3 lab=pv}
 N 3220 30 3220 -40 {lab=vdd}
 N 3220 60 3260 60 {lab=vdd}
 N 3260 60 3260 -40 {lab=vdd}
 N 3220 90 3220 220 {lab=nbias_dac}
 N 3220 220 3220 250 {lab=nbias_dac}
 N 3220 250 3220 310 {lab=nbias_dac}
-T {20 uA copy, left on in idle so that} 3290 50 0 0 0.2 0.2 {}
+T {copy of MPV, left on in idle so that} 3290 50 0 0 0.2 0.2 {}
 T {its drain stays in saturation} 3290 70 0 0 0.2 0.2 {}
-T {and pb takes no kick at wake} 3290 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 340 0 0 {name=MD1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {and pv takes no kick at wake} 3290 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 340 0 0 {name=MD1 W=1 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 N 3180 340 3180 250 {lab=nbias_dac}
 N 3180 250 3220 250 {lab=nbias_dac}
 N 3220 370 3220 440 {lab=vss}
 N 3220 340 3260 340 {lab=vss}
 N 3260 340 3260 440 {lab=vss}
-T {DAC diode, 4 to 1 to the W=1 L=1} 3290 360 0 0 0.2 0.2 {}
-T {DAC tail of each slicer} 3290 380 0 0 0.2 0.2 {}
+T {DAC diode, four W=1 L=1 units, the} 3290 360 0 0 0.2 0.2 {}
+T {geometry of each slicer's DAC tail} 3290 380 0 0 0.2 0.2 {}
 N 3220 220 3680 220 {lab=nbias_dac}
 N 3680 220 3850 220 {lab=nbias_dac}
 T {idle gate} 3560 140 0 0 0.3 0.3 {}
@@ -167,3 +167,84 @@ T {minimum inverter, about 3 fF on en;} 90 530 0 0 0.2 0.2 {}
 T {MG's gate is its only load} 90 550 0 0 0.2 0.2 {}
 N 20 590 3720 590 {lab=enb}
 C {devices/lab_wire.sym} 3720 590 0 0 {name=l2 lab=enb}
+T {DAC reference} 2600 640 0 0 0.3 0.3 {}
+T {The DAC current is VDD/2 over a res_high_po, so the thresholds, I times the slicers' res_high_po legs,} 2600 560 0 0 0.2 0.2 {}
+T {do not move with the sheet resistance or its temperature, and scale with VDD as the POD swing does.} 2600 580 0 0 0.2 0.2 {}
+N 2600 700 3600 700 {lab=vdd}
+C {devices/lab_pin.sym} 2600 700 0 0 {name=l4 lab=vdd}
+N 2600 1500 3600 1500 {lab=vss}
+C {devices/lab_pin.sym} 2600 1500 0 0 {name=l5 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2650 820 0 0 {name=RVT L=200 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 2650 700 2650 790 {lab=vdd}
+N 2650 850 2650 910 {lab=vx}
+N 2630 820 2610 820 {lab=vss}
+N 2610 820 2610 1000 {lab=vss}
+N 2610 1000 2610 1500 {lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2650 1000 0 0 {name=RVB L=200 model=res_high_po_0p69 spiceprefix=X mult=1}
+N 2650 910 2650 970 {lab=vx}
+N 2650 1030 2650 1500 {lab=vss}
+N 2630 1000 2610 1000 {lab=vss}
+T {100 k each, 9 uA. With res_xhigh_po here the} 2670 1060 0 0 0.2 0.2 {}
+T {simulator's source stepping met a singular matrix.} 2670 1080 0 0 0.2 0.2 {}
+N 2650 910 2800 910 {lab=vx}
+N 2800 910 2800 1250 {lab=vx}
+N 2800 1250 2860 1250 {lab=vx}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1250 0 0 {name=MB W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 1250 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1250 0 1 {name=MA W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 1250 0 0 {name=l7 lab=vss}
+T {pair, L=1 for a few mV of offset} 2720 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 950 0 1 {name=ML2 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 950 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 950 0 0 {name=ML1 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 950 0 1 {name=l9 lab=vdd}
+N 2900 700 2900 920 {lab=vdd}
+N 3100 700 3100 920 {lab=vdd}
+N 2940 950 3000 950 {lab=na}
+N 3000 950 3060 950 {lab=na}
+N 3000 950 3000 1100 {lab=na}
+N 3000 1100 3100 1100 {lab=na}
+N 3100 980 3100 1100 {lab=na}
+N 3100 1100 3100 1220 {lab=na}
+N 2900 980 2900 1100 {lab=pv}
+N 2900 1100 2900 1220 {lab=pv}
+N 2900 1100 2840 1100 {lab=pv}
+C {devices/lab_wire.sym} 2840 1100 0 0 {name=l10 lab=pv}
+N 2900 1280 2900 1320 {lab=tail}
+N 2900 1320 3000 1320 {lab=tail}
+N 3000 1320 3100 1320 {lab=tail}
+N 3100 1280 3100 1320 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1400 0 0 {name=MT W=1 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1400 0 1 {name=l11 lab=vss}
+N 3000 1320 3000 1370 {lab=tail}
+N 3000 1430 3000 1500 {lab=vss}
+N 2940 1400 2960 1400 {lab=iref}
+C {devices/lab_pin.sym} 2940 1400 0 0 {name=l12 lab=iref}
+T {10 uA tail, half of MR} 3030 1440 0 0 0.2 0.2 {}
+N 3220 820 3280 820 {lab=pv}
+C {devices/lab_wire.sym} 3220 820 0 0 {name=l13 lab=pv}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 1000 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+N 3220 820 3220 970 {lab=pv}
+N 3220 1030 3220 1150 {lab=x}
+T {160 fF Miller cap, the loop's dominant pole.} 3060 650 0 0 0.2 0.2 {}
+T {A cap from pv to vdd slewed for 300 ns at power-up.} 3060 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 820 0 0 {name=MPV W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 820 0 1 {name=l14 lab=vdd}
+N 3320 700 3320 790 {lab=vdd}
+N 3320 850 3320 1150 {lab=x}
+N 3320 1150 3320 1220 {lab=x}
+N 3200 1150 3220 1150 {lab=x}
+N 3220 1150 3320 1150 {lab=x}
+N 3200 1150 3200 1250 {lab=x}
+N 3140 1250 3200 1250 {lab=x}
+T {matched to MP1} 3350 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3320 1250 0 0 {name=RREF L=78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 1250 0 0 {name=l15 lab=vss}
+N 3320 1280 3320 1500 {lab=vss}
+T {37 k: 24 uA at typical, the type of the slicers' legs} 3350 1300 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 2800 910 0 0 {name=l16 lab=vx}
+C {devices/lab_wire.sym} 3200 1150 0 0 {name=l17 lab=x}
+C {devices/lab_wire.sym} 3000 1100 0 0 {name=l18 lab=na}
+C {devices/lab_wire.sym} 3000 1320 0 0 {name=l19 lab=tail}
+C {devices/code_shown.sym} 3420 950 0 0 {name=s1 only_toplevel=false value=".nodeset v(pv)=0.5"}
+T {Newton from zero, with MPV full on, fails and the operating point falls back on source stepping.} 3420 900 0 0 0.2 0.2 {}

@@ -185,22 +185,22 @@ C {devices/lab_pin.sym} 0 1920 0 0 {name=l301 lab=vss}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l302 lab=nbias}
 T {sink reference} 160 1250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MPR W=0.42 L=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
-T {5 units at 1 uA,} 60 1330 0 0 0.2 0.2 {}
+T {5 units at 1.2 uA,} 60 1330 0 0 0.2 0.2 {}
 T {small gate so pb0 settles first} 60 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MAS W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {5 uA, one W=1 L=1 unit} 40 1740 0 0 0.2 0.2 {}
+T {6 uA, one W=1 L=1 unit} 40 1740 0 0 0.2 0.2 {}
 T {of the bias diode's quarter} 40 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MPC W=0.42 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
-T {21 uA into nb} 440 1330 0 0 0.2 0.2 {}
+T {25 uA into nb} 440 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNB W=0.42 L=1 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 T {88 sink units,} 440 1700 0 0 0.2 0.2 {}
-T {0.24 uA a unit} 440 1720 0 0 0.2 0.2 {}
+T {0.29 uA a unit} 440 1720 0 0 0.2 0.2 {}
 T {source reference} 560 1250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MPB W=0.42 L=2 nf=1 mult=112 model=pfet_01v8_lvt spiceprefix=X}
 T {112 source units,} 640 1330 0 0 0.2 0.2 {}
-T {0.24 uA a unit, +-350 mV at typical} 640 1350 0 0 0.2 0.2 {}
+T {0.32 uA a unit, +-428 mV at typical} 640 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MAP W=1 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
-T {30 uA, six units} 640 1880 0 0 0.2 0.2 {}
+T {36 uA, six units} 640 1880 0 0 0.2 0.2 {}
 T {matched to MAS} 640 1900 0 0 0.2 0.2 {}
 N 0 1870 160 1870 {lab=nbias}
 N 160 1870 560 1870 {lab=nbias}
@@ -680,7 +680,7 @@ N 5400 1530 5400 1580 {lab=cm}
 N 5380 1500 5360 1500 {lab=vss}
 N 5360 1500 5360 1920 {lab=vss}
 T {5.3 k legs: ap - an is the sum of the source and sink} 5180 1320 0 0 0.2 0.2 {}
-T {currents times R, about 2.8 mV a code at typical} 5180 1340 0 0 0.2 0.2 {}
+T {currents times R, about 3.5 mV a code at typical} 5180 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5550 1470 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 5550 1500 5550 1920 {lab=vss}
 N 5200 1580 5400 1580 {lab=cm}

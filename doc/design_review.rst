@@ -489,8 +489,8 @@ a 5 % derate. The failures met on the way are below, each with its note.
 Training and reset
 ------------------
 
-Two later findings came from running the logic with large slicer offsets and from reading the datasheet
-against the demux.
+Later findings came from running the logic with large slicer offsets, from reading the datasheet against
+the demux, and from training on the fast corner's blocks.
 
 .. list-table::
    :header-rows: 1
@@ -513,3 +513,9 @@ against the demux.
      - low
      - Datasheet: hold ``rst_n`` low 15 strobe cycles with the strobe running.
      - ``demux`` bench.
+   * - V3
+     - At fast, slicers with offsets near −70 mV searched to code +127, leaving part of the offset and an
+       unknown residual.
+     - medium
+     - DAC current is VDD/2 over a res_high_po, so the range tracks the supply, not sheet resistance.
+     - ``logic`` (offset_trim_fast), ``bias``, ``trim``.

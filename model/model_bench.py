@@ -139,6 +139,9 @@ def evaluate(params, codes_full, codes_half, seed=SEED):
             part(f"{rate}-speed long run", long_run_figures, params, codes, half, rate, seed)
             part(f"{rate}-speed latency and idle exit", link.report_rate, params, codes, half, name, seed)
 
+    # threshold range of the slicer DAC, the smaller of its two ends
+    figures["dac_range_mv"] = min(-params["slicer"]["dac_mv"][0], params["slicer"]["dac_mv"][-1])
+
     # the unrolled loop and the demux need each decision at dfe_sel's output within one UI of its clock edge
     loop = params["dfe_sel"]["delay_ps"]
     figures["loop_margin_ps"] = 625.0 - loop

@@ -44,11 +44,11 @@ For the two crossings of passives against transistors, the supply and temperatur
 | term | 1.89 V, −20 °C | 1.71 V, 105 °C | The lowest resistance comes with the strongest switch and the poly's positive temperature coefficient, the highest with the opposite. 51.5 Ω against 57.8 Ω (ss), 72.5 Ω against 64.8 Ω (ff). |
 | wdrv | 1.89 V, −20 °C | 1.71 V, 105 °C | As for term. 32.3 Ω against 36.7 Ω (ss), 46.5 Ω against 40.0 Ω (ff). |
 | ctle, ctle_saturation | 1.71 V, 105 °C | 1.71 V, 105 °C | Low thresholds and a low supply leave the least drain headroom. Before the headroom change the saturation margin was −23.1 mV against +16.9 mV (ss) and −138.4 mV against −90.8 mV (ff), the lowest preset's boost 0.97 dB against 0.52 dB (ss), and the DC gain a shade lower in the other case (0.403 against 0.405 at ss, 0.414 against 0.412 at ff). On the changed CTLE the margin is +91.9 mV against +90.4 mV (ss) and −28.5 mV against −16.3 mV (ff), so the chosen case stays the worse one. |
-| slicer | 1.71 V, −20 °C | 1.71 V, 105 °C | At 1.71 V the ss latch is slower cold (326.1 ps at `slow_cold` against 283.6 ps at the locked slow corner in the slicer design note, Results), and the DAC step is smallest with low passives and cold and largest with high passives and hot. |
+| slicer | 1.71 V, −20 °C | 1.71 V, 105 °C | At 1.71 V the ss latch is slower cold (326.1 ps at `slow_cold` against 283.6 ps at the locked slow corner in the slicer design note, Results), and the DAC step was smallest with low passives and cold and largest with high passives and hot. Since the DAC's current is VDD/2 over a res_high_po, the step no longer follows the passives. |
 | dfe_sel, demux | 1.71 V, −20 °C | 1.89 V, −20 °C | At 1.71 V the ss gates are slower cold (mux and latch 184 ps at `slow_cold` against 176 ps at the locked slow corner in the note dfe_sel mux and latch too slow, Fix). Neither cell has resistors or MIM, so the passives do not move them. The ff case is the fastest, for hold races. |
 | strobe_rx, strobe_dly, clk_buf | 1.71 V, −20 °C | 1.89 V, −20 °C | The delay range is shortest where the gates are fastest (872 ps against 998 ps at `fast_hot_low`). The ss case follows the slicer and dfe_sel. For the delay step alone the hot case is slightly worse (about 9 ps at the locked slow corner in the note strobe_dly range too large and lost pulses at code 127, Fix, against 8.69 ps at −20 °C), and both are under half of the 20 ps budget, so it was not run hot. |
 | replica (tune) | 1.71 V, −20 °C | 1.71 V, 105 °C | res_high_po rises with temperature, so the smallest RC is cold and the largest hot, and the low supply slows the comparators and weakens the drivers. |
-| bias | 1.71 V, −20 °C | 1.71 V, 105 °C | The thresholds at ±11 wake slowest at ss and cold with low passives (30.7 ns at `slow_fets_fast_passives_cold` against 23.4 ns at the locked slow corner in the note Slicer DAC range and wake, Fix). At ff the hot case has the least current. |
+| bias | 1.71 V, −20 °C | 1.71 V, 105 °C | The thresholds at ±11 woke slowest at ss and cold with low passives (30.7 ns at `slow_fets_fast_passives_cold` against 23.4 ns at the locked slow corner in the note Slicer DAC range and wake, Fix). At ff the hot case has the least current. With the DAC reference of the note Slicer DAC range at the fast corner, the ff crossing with high passives is the slowest (32.58 ns). |
 
 ## Rows
 
@@ -83,14 +83,14 @@ The CTLE headroom bench prints the input pair's saturation margin only with the 
 
 ## Results
 
-Run times are wall-clock seconds on a shared eight-core machine, one ngspice process for each run. Runs marked as extra cases are the second case of a crossing of passives against transistors (see above), run to choose between the two. The bench `strobe` is the strobe path testbench as it stands (`benches/strobe.sp`), and `strobe_path` is its copy in `benches/crossed/`. A void run gave no value that the command counts. The slicer, slicer_dac and bias runs were made again on the redrawn threshold DAC (note "Slicer DAC range and wake"), with the design bench's threshold search within 250 mV of code × 2.8 mV. The first run at `fast_fets_slow_passives_hot_low` searched within 200 mV, found the threshold at code ±127 and 1.0 V common mode beyond it and stopped, so that crossing was run again with the wider search.
+Run times are wall-clock seconds on a shared eight-core machine, one ngspice process for each run. Runs marked as extra cases are the second case of a crossing of passives against transistors (see above), run to choose between the two. The bench `strobe` is the strobe path testbench as it stands (`benches/strobe.sp`), and `strobe_path` is its copy in `benches/crossed/`. A void run gave no value that the command counts. The slicer, slicer_dac and bias runs were made again, without run times, on the DAC whose current is VDD/2 over a res_high_po (note "Slicer DAC range at the fast corner"), with the design bench's threshold search within 250 mV of code × 2.8 mV and the DAC bias from the bias cell. On the DAC before that change (the same benches on its netlists, run the same day) the slicer ranges were 327.7, 359.8, 244.3 and 463.0 mV at `slow_cold`, `fast_hot_low`, `slow_fets_fast_passives_cold` and `fast_fets_slow_passives_hot_low`, the steps at 1.0 V common mode 3.21, 3.10, 2.17 and 4.26 mV, and the bias wake 31.97, 28.94, 31.29 and 32.76 ns.
 
 | Bench | Crossing | Figures | Verdict | Run time (s) |
 |---|---|---|---|---|
-| bias | `slow_cold` | wake 31.55 ns (CTLE 31.55, DAC current 30.49, thresholds 22.36) | missed: wake | 111 |
-| bias | `fast_hot_low` | wake 17.86 ns (CTLE 17.86, DAC current 12.39, thresholds 16.32) | met | 100 |
-| bias | `slow_fets_fast_passives_cold` | wake 30.67 ns (CTLE 14.45, DAC current 27.99, thresholds 30.67) | missed: wake | 85 |
-| bias | `fast_fets_slow_passives_hot_low` | wake 21.39 ns (CTLE 17.32, DAC current 13.20, thresholds 21.39) | met | 82 |
+| bias | `slow_cold` | wake 29.15 ns (CTLE 15.30, DAC current 19.55, thresholds 29.15) | met | |
+| bias | `fast_hot_low` | wake 27.90 ns (CTLE 18.42, DAC current 15.78, thresholds 27.90) | met | |
+| bias | `slow_fets_fast_passives_cold` | wake 24.24 ns (CTLE 15.01, DAC current 15.87, thresholds 24.24) | met | |
+| bias | `fast_fets_slow_passives_hot_low` | wake 32.58 ns (CTLE 18.20, DAC current 18.98, thresholds 32.58) | missed: wake | |
 | channel | `slow_cold` | loss 5.048 dB | met | 7 |
 | channel | `fast_hot_low` | loss 5.045 dB | met | 7 |
 | channel | `slow_fets_fast_passives_hot` | loss 5.047 dB | met | 6 |
@@ -123,15 +123,14 @@ Run times are wall-clock seconds on a shared eight-core machine, one ngspice pro
 | pad_esd | `slow_fets_fast_passives_cold_high` | C 198.5 fF | met (extra case) | 2 |
 | pad_esd | `fast_fets_slow_passives_cold` | C 195.7 fF | met (extra case) | 2 |
 | pad_esd | `fast_fets_slow_passives_hot_low` | C 201.4 fF | missed: C | 2 |
-| slicer | `slow_cold` | clock to q 326.1 ps; range 311.2 mV; step 2.451 mV; order 1 | missed: clock to q | 226 |
-| slicer | `fast_hot_low` | clock to q 198.1 ps; range 373.3 mV; step 2.939 mV; order 1 | met | 238 |
-| slicer | `slow_fets_fast_passives_cold` | clock to q 327.9 ps; range 233.7 mV; step 1.840 mV; order 1 | missed: clock to q | 248 |
-| slicer | `fast_fets_slow_passives_hot_low` | search within 200 mV: thresholds at ±127 and 1.0 V common mode beyond the window | void (bench stops) | 247 |
-| slicer | `fast_fets_slow_passives_hot_low` | clock to q 197.5 ps; range 483.2 mV; step 3.805 mV; order 1; step from code 0 to ±1 4.45 mV, 4.57 mV a code at 1.0 V common mode (no row) | met | 249 |
-| slicer_dac | `slow_cold` | static ap − an at ±127: 293.1 mV; steps 2.175 to 2.441 mV, every code in order | no row | 4 |
-| slicer_dac | `fast_hot_low` | static ap − an at ±127: 362.4 mV; steps 2.647 to 3.016 mV, every code in order | no row | 3 |
-| slicer_dac | `slow_fets_fast_passives_cold` | static ap − an at ±127: 222.4 mV; steps 1.668 to 1.833 mV, every code in order | no row | 4 |
-| slicer_dac | `fast_fets_slow_passives_hot_low` | static ap − an at ±127: 473.4 mV; steps 3.371 to 4.018 mV, every code in order | no row | 3 |
+| slicer | `slow_cold` | clock to q 326.1 ps; range 423.8 mV; step 3.337 mV; order 1; step from code 0 to +1 3.20 mV, 4.73 mV a code at 1.0 V common mode (no row) | missed: clock to q | |
+| slicer | `fast_hot_low` | clock to q 198.1 ps; range 416.5 mV; step 3.280 mV; order 1; step from code 0 to +1 3.99 mV, 3.75 mV a code at 1.0 V common mode (no row) | met | |
+| slicer | `slow_fets_fast_passives_cold` | clock to q 327.9 ps; range 408.4 mV; step 3.216 mV; order 1; step from code 0 to +1 3.38 mV, 4.59 mV a code at 1.0 V common mode (no row) | missed: clock to q | |
+| slicer | `fast_fets_slow_passives_hot_low` | clock to q 197.5 ps; range 429.4 mV; step 3.381 mV; order 1; step from code 0 to +1 3.75 mV, 3.83 mV a code at 1.0 V common mode (no row) | met | |
+| slicer_dac | `slow_cold` | static ap − an at ±127: 381.6 mV; steps 2.744 to 3.205 mV, every code in order | no row | |
+| slicer_dac | `fast_hot_low` | static ap − an at ±127: 417.0 mV; steps 3.025 to 3.481 mV, every code in order | no row | |
+| slicer_dac | `slow_fets_fast_passives_cold` | static ap − an at ±127: 373.7 mV; steps 2.676 to 3.165 mV, every code in order | no row | |
+| slicer_dac | `fast_fets_slow_passives_hot_low` | static ap − an at ±127: 428.7 mV; steps 3.128 to 3.557 mV, every code in order | no row | |
 | strobe | `fast_hot_low` | gating fault: first clk pulse 496.6 ps (≥ 562.5 ps checked); deck exits 1 | void | 443 |
 | strobe | `slow_cold` | gating fault: first clk pulse 518.8 ps (≥ 562.5 ps checked); deck exits 1 | void | 569 |
 | strobe_dly | `slow_cold` | step 8.688 ps; order 0 steps | met | 1030 |
@@ -168,11 +167,11 @@ The clock buffer's own duty error (`duty_clk` of the strobe path testbench, whic
 | Block | What failed | Figures | Cause as far as found | What was done |
 |---|---|---|---|---|
 | slicer | clock to output at 10 mV, slow transistors | 326.1 ps at `slow_cold`, 327.9 ps at `slow_fets_fast_passives_cold` (≤ 300 ps) | At 1.71 V the ss latch is slower cold than hot, and the rising output has one stage more than the falling one (57 ps later). Widening the output stages in netlist copies gave 301 to 308 ps. In netlist copies of the redrawn DAC at `slow_cold`, a clock tail of W = 12 µm gave 333.9 ps, latch NMOS of W = 3 µm 324.3 ps, latch PMOS of W = 2 µm 334.7 ps and both 328.1 ps, against 328.4 ps as drawn (the bench's clock-to-output part alone). | Kept as a row and left open. Note "Slicer at the crossed corners". |
-| slicer | DAC step near zero, ff with res and cap high, 105 °C, 1.71 V | 4.45 mV from code 0 to ±1 and 4.57 mV a code at 1.0 V common mode, against 3.80 mV on average at 1.175 V (row met) | The product of unit current and res_high_po is largest at this crossing (static 3.37 to 4.02 mV a code), and the threshold pair adds a few percent near zero and at a low common mode. The range at the other end, 233.7 mV at `slow_fets_fast_passives_cold`, leaves little room to lower the unit current. | Recorded. Note "Slicer DAC range and wake". |
+| slicer | DAC step at 1.0 V common mode, ss at 1.71 V and −20 °C | 4.73 mV a code at `slow_cold` and 4.59 mV at `slow_fets_fast_passives_cold`, against 3.34 and 3.22 mV on average at 1.175 V (row met) | The threshold pair gains against the input pair at a low common mode, most with cold ss transistors. The DAC's range no longer follows the sheet resistance, so the ss crossings now have ranges near 410 to 424 mV and the largest steps, where the ff crossing with high passives had them before (4.26 mV at 1.0 V on the same bench before the change). | Recorded. Note "Slicer DAC range at the fast corner". |
 | ctle | input pair saturation from 0.72 V to VDDQ | −28.5 mV at `fast_fets_slow_passives_hot_low` and −16.3 mV at `fast_fets_slow_passives_cold` (≥ 0 mV); 27.9 to 91.9 mV at the other four | Before the headroom change the margin was −23.1 to −138.4 mV at five of six crossings. The changed CTLE keeps the pad-side device saturated except with ff transistors and high passives, where the lowest preset's output falls furthest below a common mode of 1.14 V and the ff device's threshold is low. It leaves saturation only from 1.68 V and 1.87 V at the pad. | Kept as a row. Note "CTLE input headroom". |
 | pad_esd | capacitance at 1.26 V | 216.2 fF at `slow_cold`, 205.1 fF at `slow_fets_fast_passives_hot`, 201.4 fF at `fast_fets_slow_passives_hot_low` (≤ 200 fF) | The cell is 200 fF at typical, the plate follows the capacitance corner and the clamp junctions grow hot and at a low VDDQ. The channel loss stays 5.045 to 5.048 dB. | Kept as a row. Note "Pad capacitance over the crossed corners". |
 | clk_buf, strobe testbench | gating check of `benches/strobe.sp` | first clk pulse 496.6 ps at `fast_hot_low`, 518.8 ps at `slow_cold` (≥ 562.5 ps); the deck exits 1 and no strobe figure counts | The first strobe pulse after start-up is short, and the gate's retiming flops have no reset, so the operating point can leave them open before any edge clocks in the low enable. | Mended in a copy, `benches/crossed/strobe.sp`, which opens the gate a quarter period after the third strobe edge and counts pulses from there. Every crossing passes with it. Note "clk_buf passes the first strobe pulse from an undefined gate state". |
-| bias | wake to 1 % | 31.55 ns at `slow_cold` (CTLE tail current) and 30.67 ns at `slow_fets_fast_passives_cold` (thresholds at ±11), ≤ 30 ns | At `slow_cold` the CTLE's own tail current is the last to settle. At the other crossing the thresholds settle while the threshold network's common mode returns from VDD, which moves the switch nodes of the DAC arrays. | Kept as a row. Note "Slicer DAC range and wake". |
+| bias | wake to 1 % | 32.58 ns at `fast_fets_slow_passives_hot_low` (thresholds at ±11), ≤ 30 ns; the other three crossings 24.24 to 29.15 ns | The thresholds settle while the threshold network's common mode returns from VDD, which moves the switch nodes of the DAC arrays. Before the DAC reference change three crossings missed, 31.29 to 32.76 ns. | Kept as a row. Note "Slicer DAC range and wake". |
 
 ## Blocks under change
 

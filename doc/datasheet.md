@@ -40,7 +40,9 @@ logic document. Hold `rst_n` low for at least 15 strobe cycles while the strobe 
 you start a training. The demux's divide-by-8 ring is not self-correcting, and only `rst_n` moves it out of a
 wrong cycle, so a reset released before the DRAM drives the strobe can leave a DQ loading its words in the
 wrong cycle. The demux bench holds `rst_n` low for 15 strobe cycles with the strobe running, at every corner.
-VREF and IREF come from outside the IP: VREF at the middle of the DQ swing, IREF as a 20 µA current.
+VREF and IREF come from outside the IP: VREF at the middle of the DQ swing, IREF as a 20 µA current. The
+threshold DACs do not take their current from IREF. The bias block sets it as VDD/2 over a res_high_po, so
+the threshold range follows the supply, as the POD swing does, and not the sheet resistance.
 
 ## Registers
 
@@ -154,7 +156,7 @@ document records every run). On the schematic, these crossings miss a block budg
 | Crossing | Block figure | Budget |
 |---|---|---|
 | ss, 1.71 V, −20 °C, res and cap high or low | slicer clock to output 326.1 and 327.9 ps | ≤ 300 ps |
-| ss, 1.71 V, −20 °C | bias wake 31.55 ns (CTLE tail), 30.67 ns with low passives (thresholds) | ≤ 30 ns |
+| ff, 1.71 V, 105 °C, res and cap high | bias wake 32.58 ns (thresholds at ±11) | ≤ 30 ns |
 | ff, 1.71 V, 105 °C, res and cap high | CTLE input pair leaves saturation near the top of the swing, −28.5 mV (from 1.68 V at the pad) | ≥ 0 mV |
 | ss, 1.71 V, −20 °C and the passive crossings | pad capacitance 201 to 216 fF | ≤ 200 fF |
 

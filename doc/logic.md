@@ -282,8 +282,8 @@ byte model with the block parameters of `model/params_typical.json` (9 123 word 
 
 `python3 tb/logic_bench.py` (or `make logic`) runs the reset test and three unit tests in Icarus, then
 the cocotb cases, which close every loop of the logic around the byte model of `model/byte.py` with the
-typical block parameters of `model/params_typical.json`. The whole bench takes about two minutes of one
-core. `tb/train.py` gives other scripts one training:
+typical block parameters of `model/params_typical.json`, and one case on the fast corner's parameters of
+`model/params_fast.json`. The whole bench takes about two minutes of one core. `tb/train.py` gives other scripts one training:
 `train(params_path, half=False, phase=0, seed=1, folder=...)` returns the trained codes and writes them to
 `codes.json` in the folder.
 
@@ -297,6 +297,7 @@ core. `tb/train.py` gives other scripts one training:
 | half_speed_training | as the first case at 0.8 Gb/s |
 | delay_sweep | with the strobe delay table stretched twice, the delay search carries the loads across the capture edge, the edge follows, and the training passes with no capture inside a word change |
 | offset_trim | +40 mV on the even_plus slicer of every DQ, neighbours silent: every trained threshold, with its slicer's offset, lies within 5 mV of the middle of that slicer's own conditioned eye and within its residual register (in DAC steps) |
+| offset_trim_fast | on the fast corner's block parameters (`model/params_fast.json`), slicer offsets drawn at 26.6 mV one sigma with a fixed seed, one p and one n slicer at −72 mV, neighbours silent: no residual register reads 127, and every trained threshold lies within 5 mV and within its residual register of the middle of its own conditioned eye |
 | tune_end | a replica that asks for more capacitance at every code ends in code 1 |
 | stuck_comparator | `up_fall` stuck at 0 ends in code 1 |
 | tune_spread_fast_end | the bank scaled to lock at code 24 with the word clock at 50.5 % duty and the comparators' offsets 12.9 mV either way (three sigma of their difference): the tuning ends without a failure |

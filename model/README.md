@@ -30,8 +30,9 @@ netlists of `build/cells` in the library order of `signoff/slice.toml`, as the s
 default), and `--folder` moves the scratch folder. Progress goes to stderr, and a few summary figures go to
 stdout as `name = number`.
 
-`model/params_typical.json` was made this way at the typical corner from the schematic netlists, and its first
-key `generated_by` says so. Make it again after any change to a cell.
+`model/params_typical.json` and `model/params_fast.json` were made this way at the typical and fast corners from
+the schematic netlists, and their first key `generated_by` says so. The logic bench runs on the typical set, and
+its case `offset_trim_fast` on the fast one. Make both again after any change to a cell.
 
 ## Parameters
 
