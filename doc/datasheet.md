@@ -85,7 +85,7 @@ mode is changed during idle, the exit uses the new mode's count.
 
 ## Characteristics
 
-Every figure below comes from one clean-clone CI run of commit fb067fe (`bash .ci/run`, which runs
+Every figure below comes from one clean-clone CI run of commit 02a21cb (`bash .ci/run`, which runs
 `signoff run signoff/slice.toml` and `signoff run signoff/ctle.toml`), unless the row names another run.
 The corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, res and cap high) and fast (ff,
 1.89 V, −20 °C, res and cap low). "Lane" is the transistor lane (every block on its schematic netlist, the
@@ -98,14 +98,14 @@ noise and 10 ps rms jitter, and a short transistor run proves no low error rate.
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s | 0 | 0 | 0 | 0 | lane, 144 bits each |
 | Eye height at the slicer input, no DFE credit | ≥ 90 mV at slow | 531.6 mV | 532.3 mV | 515.5 mV | lane, 167 samples each |
-| Model eye against the lane | ≤ 20 % | 0.19 % | 0.26 % | 2.15 % | model against lane |
+| Model eye against the lane | ≤ 20 % | 0.19 % | 0.25 % | 2.15 % | model against lane |
 | Errors at 1.6 Gb/s | 0 in 10^6 bits | 0 | 0 | 0 | model estimate, 10^6 bits a DQ |
 | Errors at 0.8 Gb/s | 0 in 10^6 bits | 0 | 0 | 0 | model estimate, 10^6 bits a DQ |
 | Read latency at 1.6 Gb/s, worst of 16 phases | ≤ 30 ns (20 ns stretch) | 24.19 ns | 24.13 ns | 23.62 ns | model with transistor delays |
 | Read latency at 0.8 Gb/s, worst of 16 phases | ≤ 30 ns | 46.67 ns | 49.11 ns | 46.73 ns | model with transistor delays; not met |
-| Idle exit to the first error-free word at 1.6 Gb/s | ≤ 150 ns | 90 ns | 80 ns | 90 ns | model with transistor settling |
+| Idle exit to the first error-free word at 1.6 Gb/s | ≤ 150 ns | 80 ns | 80 ns | 80 ns | model with transistor settling |
 | Idle exit at 0.8 Gb/s | ≤ 150 ns | 140 ns | 140 ns | 140 ns | model with transistor settling |
-| Receive energy at 1.6 Gb/s, without termination | ≤ 15 pJ/bit at typical (10 stretch) | 3.53 pJ/bit | 3.10 pJ/bit | 4.08 pJ/bit | lane, over the 144 compared bits, the strobe path and replica shared by eight DQs |
+| Receive energy at 1.6 Gb/s, without termination | ≤ 15 pJ/bit at typical (10 stretch) | 3.66 pJ/bit | 3.15 pJ/bit | 4.30 pJ/bit | lane, over the 144 compared bits, the strobe path and replica shared by eight DQs |
 | Receive energy at 0.8 Gb/s | none | not measured | | | the lane runs at 1.6 Gb/s only |
 | Tuned replica RC at 100 MHz | 4.55 ns ± 8 % | 4.636 ns (code 13) | 4.727 ns (code 5) | 4.426 ns (code 24) | schematic, tuning bench with the logic's tuning control in d_cosim |
 | Tuned replica RC at 50 MHz | 9.1 ns ± 8 % | 9.138 ns | 9.092 ns | 9.020 ns | schematic, as above |
@@ -114,7 +114,9 @@ noise and 10 ps rms jitter, and a short transistor run proves no low error rate.
 | CTLE boost at 800 MHz, lowest preset | ≤ 1 dB at slow | 0.571 dB | 0.846 dB | 0.396 dB | extracted CTLE |
 | CTLE boost at 800 MHz, highest preset | ≥ 6 dB at slow | 7.693 dB | 6.886 dB | 7.672 dB | extracted CTLE |
 | CTLE input pair above saturation, pad 0.72 V to VDDQ | ≥ 0 mV | 21.5 mV | 15.7 mV | 23.6 mV | extracted CTLE |
-| Threshold residual after trim, worst slicer | ≤ 5 mV | 8.625 mV (worst of 10 samples, 2 above 5 mV); not met | 9.875 mV (2 samples) | 7.875 mV (2 samples) | schematic, four slicers trained by the training sequencer and its checkers in d_cosim, conditioned eyes 240 mV high; 10 mismatch samples at typical, samples 1 and 2 at slow and fast from `signoff sim` on commit 976718e |
+| Threshold residual after trim, worst slicer | ≤ 5 mV | 6.125 mV (worst of 10 samples, 3 above 5 mV); not met | 4.625 mV (2 samples) | 5.625 mV (2 samples) | schematic, four slicers trained by the training sequencer and its checkers in d_cosim, conditioned eyes 240 mV high; 10 mismatch samples at typical, samples 1 and 2 at slow and fast from `signoff sim` on commit 02a21cb |
+| Slicer threshold at code ±127, smaller end | none | 436.0 mV | 361.5 mV | 483.1 mV | model's DAC table (static sweep corrected by trip points at eight codes), model bench |
+| Slicer threshold step, codes 0 to 32 | ≤ 4 mV (block budget) | 3.65 mV | 3.38 mV | 3.91 mV | model's DAC table, model bench |
 | Channel loss at 800 MHz | 4.5 to 6 dB | 5.046 dB | 5.048 dB | 5.044 dB | channel model with pad and DRAM pin |
 | Write driver legs at half VDDQ, pull-up and pull-down | 30 to 50 Ω | 37.6, 38.0 Ω | 46.1, 47.5 Ω | 31.6, 31.5 Ω | schematic |
 | CTLE layout | DRC 0, LVS match | 0, match, 8727.1 µm² | | | Magic extraction, CTLE configuration |
@@ -130,13 +132,12 @@ extracted with the PDK's matching RC rules. In the same CI run:
 | DRC violations after detailed routing | 0 | 0 | |
 | Cells (without fill, tap and decap) | | 19,486 | |
 | Core area | | 359,495 µm² | |
-| Flow wall time on eight threads, beside the CI's simulations | 25 min budget | 34.6 min | |
+| Flow wall time on eight threads, beside the CI's simulations | 25 min budget | 33.0 min | |
 
 ## Plots
 
-The eyes are folded from the slicer input of the typical and slow lane runs of the clean-clone CI run of
-commit 1b4938d (extracted CTLE), whose lane and model figures equal those above, over the stretch the lane
-bench reads. The training trace is the typical training on the model that the same
+The eyes are folded from the slicer input of the typical and slow lane runs of the same CI run (extracted
+CTLE), over the stretch the lane bench reads. The training trace is the typical training on the model that the same
 lane run made. The margin scan is the byte model at slow on the parameters and codes of the same run.
 
 ![Eye at the slicer input, typical corner](plots/eye_typical.png)
@@ -178,9 +179,10 @@ Each item below is listed in `signoff/pending`, which CI prints, with its figure
 |---|---|
 | Read latency at 0.8 Gb/s | 46.7 to 49.1 ns against 30 ns. Three attempts on the model reached at best 30.42 ns; the word clock's two edges, 10 ns apart, leave up to 10 ns of wait after the word is ready (design note Half-speed read latency against 30 ns). |
 | Read latency stretch (20 ns) | 23.6 to 24.2 ns, printed and not gating. |
-| Threshold residual after trim | 8.625 mV at typical (2 of 10 samples above 5 mV), 9.875 and 7.875 mV on two samples at slow and fast. The search takes each slicer's offset up, but on some mismatch samples a slicer's threshold does not follow its code at the edges of a wide conditioned eye, so the middle code lies up to three steps from the eye's middle. The cause is not traced further yet (design note Threshold trim and the checker's seed). |
-| Bias wake (30 ns budget) | the slicer thresholds at codes ±64 settle in 37 to 51 ns. Idle exit still meets 150 ns. |
+| Threshold residual after trim | 6.125 mV at typical (3 of 10 samples above 5 mV), 4.625 and 5.625 mV on two samples at slow and fast. The search takes each slicer's offset up, but on some mismatch samples the middle code lies more than a step from the eye's middle. The DAC's transfer bends at large codes (design note Slicer DAC range at the fast corner); whether that or the units' bit weights set these residuals has not been traced. |
+| Threshold range at slow | 361.5 mV at code ±127 in the model's table, where the top of the range bends. On the model's slow parameters (`python3 model/blocks.py --corner slow`, schematic), with the offsets of the logic case offset_trim_fast (26.6 mV one sigma, a p and an n slicer at −72 mV), the two slicers at −72 mV run their searches to code +127, keep part of their offsets and read 127 in their residual registers. At typical and fast every search of the same offsets ends inside the range. |
+| Bias wake (30 ns budget) | the slicer thresholds at codes ±64 settle in 30.7, 45.1 and 22.7 ns at typical, slow and fast. Idle exit still meets 150 ns. |
 | Crossed corners | the misses in the table above, and the model and the lane at the two extreme crossings. |
 | Kept-code span and supply sensitivity | not characterised. |
-| Flow time budget | 34.6 minutes on eight threads in the CI run, beside the CI's simulations, against 25 minutes on eight cores; the flow meets its timing and routing rows. |
+| Flow time budget | 33.0 minutes on eight threads in the CI run, beside the CI's simulations, against 25 minutes on eight cores; the flow meets its timing and routing rows. |
 | Idle entry and exit near the retiming edge | covered only by the demux bench, not on clk_buf and demux together. |

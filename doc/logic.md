@@ -148,6 +148,12 @@ one step, so the residual reads 1. A run that reaches an end of the DAC range ha
 that end; its residual reads 127, which means unknown. When the conditioned eye is wider than the whole
 DAC range, every code passes, the threshold goes to 0 and the offset is not taken up.
 
+The DAC's range follows VDD, as the eye does. On the model's typical and fast parameters, with slicer offsets
+drawn at 26.6 mV one sigma and two at −72 mV (the offsets of the case offset_trim_fast), every search ends
+on failing codes at both ends. At the slow corner the top of the range bends (about 360 mV at code +127
+in the model's table), and the two slicers at −72 mV run their searches to code +127, so only part of their offsets
+is taken up and their residuals read 127. The datasheet gives the range at each corner.
+
 ### Conditioned error counts
 
 The checker of each DQ seeds its reference (x^7 + x^6 + 1, first bit in bit 0) from the last seven bits

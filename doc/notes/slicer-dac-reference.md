@@ -13,8 +13,8 @@ The logic bench case `offset_trim_fast` shows the same on `model/params_fast.jso
 parameters, whose eye middle lies about 20 mV lower than the lane's). On the DAC as it was (commit b4056f2),
 9 of 32 searches ended at +127 and the worst threshold lay 29.0 mV from the middle of its own eye (DQ2
 odd_minus, offset −72 mV). The model's DAC table, with trip points measured at the anchor codes, ended at
-337.4, 340.9 and 302.4 mV at typical, slow and fast (`python3 model/blocks.py --corner C`, this commit's
-parent).
+337.4, 340.9 and 302.4 mV at typical, slow and fast (`python3 model/blocks.py --corner C` on the schematic
+netlists of commit b4056f2).
 
 ## Cause
 
@@ -43,19 +43,23 @@ W = 4 µm diode it replaced lost 22 % of the mirror ratio with ss transistors at
 | Threshold wake at codes ±11 and ±64, now (ns) | 26.9, 31.1 | 35.5, 45.6 | 21.6, 23.0 |
 
 The model rows and the wake rows come from `python3 model/blocks.py --corner C` on the schematic netlists of
-this commit and of its parent. The static row comes from the model's slicer DAC deck on the same netlists.
+commits b4056f2 and 02a21cb. The static row comes from the model's slicer DAC deck on the same netlists. The
+model bench of the clean-clone CI run of 02a21cb, with the extracted CTLE, gives 436.0, 361.5 and 483.1 mV at
+code ±127 and 30.7, 45.1 and 22.7 ns at ±64, where the CI run of fb067fe gave 51.4, 37.3 and 46.5 ns.
 
 At the crossed corners the static sweep of `benches/slicer_dac.sp` (`make crossed`, runs recorded in the
 crossed corners document) now spans 373.5 to 428.3 mV at code ±127, against 222.4 to 473.4 mV before, and
-no step exceeds 3.55 mV.
+no static step exceeds 3.56 mV. The slicer design bench's step at 1.0 V common mode reaches 4.73 mV with ss
+transistors at 1.71 V and −20 °C, where the largest before was 4.26 mV with ff transistors and high passives.
 
 On `offset_trim_fast` every search now ends on failing codes at both ends, the worst threshold lies 3.22 mV
 from the middle of its eye, and every residual register reads 1. The typical case `offset_trim` gives
 2.85 mV.
 
-The trim bench at typical (`signoff sim signoff/slice.toml trim --corner typical --samples 10`, schematic)
-gives these residuals, against those of the clean-clone CI run of commit fb067fe on the DAC as it was. The
-worst falls from 8.625 to 6.125 mV, and three samples stay above 5 mV where two did.
+The trim bench at typical (`signoff sim signoff/slice.toml trim --corner typical --samples 10`, schematic,
+commit 02a21cb, equal in its clean-clone CI run) gives these residuals, against those of the clean-clone CI
+run of commit fb067fe on the DAC as it was. The worst falls from 8.625 to 6.125 mV, and three samples stay
+above 5 mV where two did.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -94,3 +98,7 @@ corner's model parameters, the two slicers at −72 mV ran to code +127. The sam
 the range at every corner. Slicers whose passing range reaches into it get thresholds off their middles, by
 up to 10.2 mV at typical and 22.6 mV at slow on those offsets. Whether the same bend explains the trim
 bench's residual, whose search edges stay within about ±50 codes, has not been checked.
+
+The thresholds at codes ±64 wake in 45.1 ns at slow in the CI run, against 37.3 ns before (43.1 and 45.6 ns
+on the schematic CTLE). Their last percent is the threshold network's common mode returning from VDD through
+the 100 kΩ legs, which a pv cap to VDD of 200 or 600 fF did not change.
