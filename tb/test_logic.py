@@ -469,6 +469,19 @@ def silence_neighbours(byte):
     byte.xtalk_b = [np.zeros_like(row) for row in byte.xtalk_b]
 
 
+async def trimmed_loop(dut, byte):
+    """Train with the neighbours silent, and check every threshold against its own eye."""
+    silence_neighbours(byte)
+    searched = {}
+    loop, codes, ended = await trained_loop(dut, byte=byte, observers=[searched_codes(searched)])
+    problems = training_verdict(loop, codes, ended)
+    worst, errors = 0.0, []
+    if not problems:
+        found, worst, errors = trim_problems(byte, codes, searched)
+        problems += found
+    return loop, codes, searched, problems, worst, errors
+
+
 @cocotb.test()
 async def offset_trim(dut):
     async def body(started):
@@ -477,14 +490,7 @@ async def offset_trim(dut):
         # search.
         byte = model()
         byte.offsets_mv[:, 0] += TRIM_OFFSET_MV
-        silence_neighbours(byte)
-        searched = {}
-        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[searched_codes(searched)])
-        problems = training_verdict(loop, codes, ended)
-        worst, errors = 0.0, []
-        if not problems:
-            found, worst, errors = trim_problems(byte, codes, searched)
-            problems += found
+        loop, codes, searched, problems, worst, errors = await trimmed_loop(dut, byte)
         log(f"offset_trim: searched at {searched}, codes {codes['thr']}, threshold errors in mV, slicers "
             f"{', '.join(SLICERS)}: {errors}")
         record("offset_trim", not problems, "; ".join(problems) or
@@ -506,19 +512,11 @@ async def offset_trim_fast(dut):
         byte.offsets_mv = spread.normal(0.0, FAST_OFFSET_SIGMA_MV, byte.offsets_mv.shape)
         byte.offsets_mv[1, SLICERS.index("even_plus")] = FAST_LOW_OFFSET_MV
         byte.offsets_mv[2, SLICERS.index("odd_minus")] = FAST_LOW_OFFSET_MV
-        silence_neighbours(byte)
-        searched = {}
-        loop, codes, ended = await trained_loop(dut, byte=byte, observers=[searched_codes(searched)])
-        problems = training_verdict(loop, codes, ended)
-        worst, errors = 0.0, []
-        if not problems:
-            found, worst, errors = trim_problems(byte, codes, searched)
-            problems += found
-        ends = sum(abs(code) == 127 for row in codes["thr"] for code in row)
+        loop, codes, searched, problems, worst, errors = await trimmed_loop(dut, byte)
         log(f"offset_trim_fast: searched at {searched}, codes {codes['thr']}, offsets "
             f"{np.round(byte.offsets_mv, 1).tolist()}, threshold errors in mV: {errors}")
         record("offset_trim_fast", not problems, "; ".join(problems) or
-               f"no code at an end of the DAC ({ends}), worst {worst:.2f} mV from the middle of its own eye, "
+               f"worst {worst:.2f} mV from the middle of its own eye, "
                f"residual registers {sorted({r for row in codes['residual_steps'] for r in row})} steps",
                started, loop)
 
